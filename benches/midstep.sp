@@ -1,0 +1,43 @@
+* midstep: overlap of bands 0111 and 1000 under mismatch
+* ---------------------------------------------------------------------------
+* midstep.sp  Mid-code step at the VTUNE ends
+* ---------------------------------------------------------------------------
+
+.include spice/vco_coil.spice
+.include spice/vco.spice
+.include benches/fixture.spice
+
+.param bit0=1 bit1=1 bit2=1 bit3=0
+.param noise_density = 5.5e-22
+.param noise_step    = 100p
+.param noise_sigma   = {sqrt(noise_density/(2*noise_step))}
+
+vcode0  code_in0 0 {vdd*(1-bit0)}
+vcode1  code_in1 0 {vdd*(1-bit1)}
+vcode2  code_in2 0 {vdd*(1-bit2)}
+vcode3  code_in3 0 {vdd*(1-bit3)}
+vpd     pd_in    0 {vdd}
+vtune   vtune_source 0 pwl(0n 0.2  60n 0.2  61n 1.4  90n 1.4)
+
+.save v(tankp) v(tankn) v(vtune_source)
+.option method=trap maxord=2 reltol=1e-3 klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* code 0111
+tran 5p 90n 0 10p
+wrdata midstep_code07.dat v(tankp) v(tankn) v(vtune_source)
+destroy all
+
+* code 1000
+alterparam bit0 = 0
+alterparam bit1 = 0
+alterparam bit2 = 0
+alterparam bit3 = 1
+reset
+tran 5p 90n 0 10p
+wrdata midstep_code08.dat v(tankp) v(tankn) v(vtune_source)
+.endc
+.end

@@ -1,0 +1,151 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Faults found in the plan and their cover
+.. ---------------------------------------------------------------------------
+
+==================================
+2.5 GHz LC VCO: design review
+==================================
+
+1 Review of the plan
+====================
+
+The plan was read against the specification before any design work, by
+reviewers who had no part in it and who were given only the requirements and
+the plan. Each fault below was shown with a failing case. The table gives the
+fix now in the plan and the bench or run that covers it. A cover marked *not
+built* names a bench or part that does not exist yet and stands in the
+pending list of the sign-off configuration.
+
+.. list-table:: Faults of the first plan
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - pfet_01v8 slices with the well at vdd invert only near VTUNE 1.2 V
+       (|Vt| about 1.3 V at ss and -40 C), so the top band's KV reaches
+       190 to 200 MHz/V or the overlap falls to 8 MHz
+     - serious
+     - pfet_01v8_lvt slices, gates on VTUNE through 10 kOhm, joined
+       terminals on levels that follow mid-rail plus a replica threshold
+     - one-slice C-V bench (make target); rows kv, band_overlap;
+       band_search *not built*
+   * - R2
+     - two slices 0.35 V apart give a peak 0.2 V slope 1.5 to 1.65 times
+       the mean, 131 MHz/V at ff_hot
+     - serious
+     - four slices per bank, 0.3 V apart
+     - row kv at every corner
+   * - R3
+     - band ends sized at VTUNE 0.2 and 1.4 V, while the search needs the
+       end targets inside 0.5 to 1.3 V; 2.68 to 2.70 GHz and 2.30 GHz miss
+       at a 3% spread
+     - serious
+     - band 0000 at 1.3 V at 2.78 GHz or more, band 1111 at 0.5 V at
+       2.233 GHz or less, at typical
+     - rows coverage_low, coverage_high; band_search *not built*
+   * - R4
+     - enabling bank C from its grounded minimum makes the 0011 to 0100
+       step 66 fF at mid-rail, so the search needs 0.35 V of the 0.31 V
+       left at ff_hot
+     - serious
+     - a disabled bank holds its gates at mid-rail, so enabling it changes
+       only the slope
+     - band_search with targets on both sides of each bank boundary
+       *not built*
+   * - R5
+     - coil loss left out: the tank runs 0.62 to 0.9% below 1/sqrt(LC),
+       eating the model's 1% agreement
+     - serious
+     - w^2 = 1/(LC) - (R/L)^2 in the plan and the model
+     - model_agreement *not built*
+   * - R6
+     - the core's capacitance taken at the operating point is 10% off when
+       the pairs enter triode at ss_cold
+     - serious
+     - blocks characterised with a differential sine at the tank amplitude
+     - model_agreement at ss_cold and ff_hot *not built*
+   * - R7
+     - the stack leaves 0.09 V of overdrive for both pairs at ss, 1.62 V,
+       -40 C
+     - serious
+     - wide low-threshold pairs, the tail allowed out of saturation there,
+       gain and amplitude shown at the current that remains
+     - rows startup and amplitude at ss_cold; tail drain-source voltage
+       printed by the function bench
+   * - R8
+     - the search trusts clk_div: a missing ibias hangs it, a late one
+       clears bit 3 for every target
+     - serious
+     - start only after clk_div has toggled for 8 reference cycles; every
+       wait has a timeout that ends in fail
+     - logic bench cases *not built*
+   * - R9
+     - no cell provides band 0000's fixed capacitance, so the VCO would run
+       near 2.7 to 4.1 GHz
+     - minor
+     - the pairs' gate capacitance plus MIM padding in the core
+     - row coverage_high
+   * - R10
+     - the function bench ended in power-down and loaded clk with only a
+       divider input
+     - minor
+     - release and restart at the end; a whole transistor-level
+       divide-by-2 as the load
+     - rows function_typical and powerdown_typical
+   * - R11
+     - second-harmonic current of the joined varactor terminals rides 0.1
+       to 0.4 V on a 1 kOhm VTUNE source
+     - minor
+     - joined terminals on the level nodes, each bypassed by about 1 pF
+       of MIM
+     - level ripple printed by the bands bench *not built*
+   * - R12
+     - start-up margin sized at exactly 2 falls to 1.95 with the gate-bias
+       resistors and the pairs' output conductance
+     - minor
+     - 28 mS of pair gm with every tank load counted
+     - row startup
+   * - R13
+     - 112 separate start-ups put the bands bench at 17 minutes a corner
+     - minor
+     - one transient a code with VTUNE stepped inside it
+     - CI wall time, recorded in the README
+
+2 Second review
+===============
+
+A second reading of the plan and the specification, with no simulation,
+gave two more cases.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - the rows that the specification binds on the extracted layout are
+       judged on the schematic: 20 fF of drawn wiring beyond the estimate
+       drops band 0000 at ss_cold by 16 MHz while coverage_high still passes
+     - serious
+     - every VCO bench is to simulate the core netlist extracted in the same
+       run; the drawn core takes a layout key with C extraction in the
+       sign-off configuration
+     - every row stays on the pending list as schematic-only until the core
+       is drawn *not built*
+   * - S2
+     - the corner spread is sized only where MOS and MIM errors oppose:
+       slow MOS with low MIM leaves band 1111 at about 2.305 GHz at
+       VTUNE 0.5 V
+     - serious
+     - bands runs outside CI at slow MOS with low MIM and fast MOS with
+       high MIM, and the array sized from that spread before layout
+     - crossing runs *not built*

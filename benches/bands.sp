@@ -21,19 +21,21 @@ vcode2  code_in2 0 {vdd*(1-bit2)}
 vcode3  code_in3 0 {vdd*(1-bit3)}
 vpd     pd_in    0 {vdd}
 
-* First plateau is long enough for the bias and the oscillation to start.
-* Each later plateau is 30 ns, so the varactor gates settle over about ten
-* time constants before the last 12 ns are measured.
+* The first plateau is long enough for the bias and the oscillation to start.
+* Each later plateau is 26 ns, so the varactor gates settle over three time
+* constants before the last 10 ns are measured.
 vtune   vtune_source 0 pwl(
-+   0n 0.2   60n 0.2
-+   61n 0.4  90n 0.4
-+   91n 0.6  120n 0.6
-+   121n 0.8 150n 0.8
-+   151n 1.0 180n 1.0
-+   181n 1.2 210n 1.2
-+   211n 1.4 240n 1.4)
++   0n 0.2   40n 0.2
++   41n 0.4  66n 0.4
++   67n 0.6  92n 0.6
++   93n 0.8  118n 0.8
++   119n 1.0 144n 1.0
++   145n 1.2 170n 1.2
++   171n 1.4 196n 1.4)
 
 .save v(tankp) v(tankn) v(vtune_source)
++     v(xvco.lvl0) v(xvco.lvl1) v(xvco.lvl2) v(xvco.lvl3)
+* Trapezoidal integration reads the tank about 0.1% slow at a 7 ps step.
 .option method=trap maxord=2 reltol=1e-3 klu
 
 .control
@@ -50,13 +52,27 @@ while code < 16
   let bit = code % 2
   alterparam bit0 = $&bit
   reset
-  tran 5p 240n 0 10p
+  tran 5p 196n 0 7p
   if code < 10
     set file = bands_code0{$&code}.dat
   else
     set file = bands_code{$&code}.dat
   end
   wrdata $file v(tankp) v(tankn) v(vtune_source)
+
+  * Second-harmonic ripple on the slice levels, each printed
+  meas tran ripple0 pp v(xvco.lvl0) from=176n to=196n
+  meas tran ripple1 pp v(xvco.lvl1) from=176n to=196n
+  meas tran ripple2 pp v(xvco.lvl2) from=176n to=196n
+  meas tran ripple3 pp v(xvco.lvl3) from=176n to=196n
+  let ripple = 1e3*ripple0
+  echo "level_ripple_mv = $&ripple"
+  let ripple = 1e3*ripple1
+  echo "level_ripple_mv = $&ripple"
+  let ripple = 1e3*ripple2
+  echo "level_ripple_mv = $&ripple"
+  let ripple = 1e3*ripple3
+  echo "level_ripple_mv = $&ripple"
   destroy all
   let code = code + 1
 end

@@ -20,12 +20,13 @@ vpd     pd_in    0 {vdd}
 vtune   vtune_source 0 {vdd/2}
 
 .save i(vdd) i(vibias) v(tankp) v(tankn)
+* Trapezoidal integration reads the tank about 0.1% slow at a 7 ps step.
 .option method=trap maxord=2 reltol=1e-3 klu
 
 * Supply current plus the reference current into ibias, averaged over
 * 20 ns once the amplitude has settled. Each code prints its own value.
 .control
-tran 5p 80n 0 10p
+tran 5p 80n 0 7p
 meas tran supply avg i(vdd) from=60n to=80n
 meas tran reference avg i(vibias) from=60n to=80n
 meas tran swing pp v(tankp) from=60n to=80n
@@ -39,7 +40,7 @@ alterparam bit1 = 1
 alterparam bit2 = 1
 alterparam bit3 = 1
 reset
-tran 5p 80n 0 10p
+tran 5p 80n 0 7p
 meas tran supply avg i(vdd) from=60n to=80n
 meas tran reference avg i(vibias) from=60n to=80n
 meas tran swing pp v(tankp) from=60n to=80n

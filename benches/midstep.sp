@@ -17,9 +17,12 @@ vcode1  code_in1 0 {vdd*(1-bit1)}
 vcode2  code_in2 0 {vdd*(1-bit2)}
 vcode3  code_in3 0 {vdd*(1-bit3)}
 vpd     pd_in    0 {vdd}
-vtune   vtune_source 0 pwl(0n 0.2  60n 0.2  61n 1.4  90n 1.4)
+* The 1.4 V plateau is long because the 1.2 V step disturbs the slice levels,
+* which take about 15 ns to recover.
+vtune   vtune_source 0 pwl(0n 0.2  40n 0.2  41n 1.4  100n 1.4)
 
 .save v(tankp) v(tankn) v(vtune_source)
+* Trapezoidal integration reads the tank about 0.1% slow at a 7 ps step.
 .option method=trap maxord=2 reltol=1e-3 klu
 
 .control
@@ -27,7 +30,7 @@ set wr_singlescale
 set wr_vecnames
 
 * code 0111
-tran 5p 90n 0 10p
+tran 5p 100n 0 7p
 wrdata midstep_code07.dat v(tankp) v(tankn) v(vtune_source)
 destroy all
 
@@ -37,7 +40,7 @@ alterparam bit1 = 0
 alterparam bit2 = 0
 alterparam bit3 = 1
 reset
-tran 5p 90n 0 10p
+tran 5p 100n 0 7p
 wrdata midstep_code08.dat v(tankp) v(tankn) v(vtune_source)
 .endc
 .end

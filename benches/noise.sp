@@ -51,7 +51,7 @@ set rp_ohm = $&rp
 set q_tank = $&q
 
 alter iref dc = 50u
-tran 5p 80n 0 10p
+tran 5p 80n 0 7p
 let difference = v(tankp) - v(tankn)
 meas tran swing pp difference from=60n to=80n
 let amplitude = swing/2

@@ -24,10 +24,11 @@ vtune   vtune_source 0 {vdd/2}
 vpd     pd_in 0 pwl(0n {vdd}  39.9n {vdd}  40.1n 0)
 
 .save i(vdd) i(vibias)
+* Trapezoidal integration reads the tank about 0.1% slow at a 7 ps step.
 .option method=trap maxord=2 reltol=1e-3 klu
 
 .control
-tran 5p 240n 0 10p
+tran 5p 240n 0 7p
 meas tran supply avg i(vdd) from=200n to=240n
 meas tran reference avg i(vibias) from=200n to=240n
 let standby = (reference - supply)*1e6
@@ -39,7 +40,7 @@ alterparam bit1 = 1
 alterparam bit2 = 1
 alterparam bit3 = 1
 reset
-tran 5p 240n 0 10p
+tran 5p 240n 0 7p
 meas tran supply avg i(vdd) from=200n to=240n
 meas tran reference avg i(vibias) from=200n to=240n
 let standby = (reference - supply)*1e6

@@ -22,6 +22,7 @@ vtune   vtune_source 0 {vdd/2}
 vpd     pd_in 0 pwl(0n 0  19.9n 0  20.1n {vdd})
 
 .save v(tankp) v(tankn) v(pd)
+* Trapezoidal integration reads the tank about 0.1% slow at a 7 ps step.
 .option method=trap maxord=2 reltol=1e-3 klu
 
 .control
@@ -29,7 +30,7 @@ set wr_singlescale
 set wr_vecnames
 
 * code 0000
-tran 5p 520n 0 10p
+tran 5p 520n 0 7p
 wrdata wake_code00.dat v(tankp) v(tankn) v(pd)
 destroy all
 
@@ -39,7 +40,7 @@ alterparam bit1 = 1
 alterparam bit2 = 1
 alterparam bit3 = 1
 reset
-tran 5p 520n 0 10p
+tran 5p 520n 0 7p
 wrdata wake_code15.dat v(tankp) v(tankn) v(pd)
 .endc
 .end

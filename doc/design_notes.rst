@@ -125,3 +125,107 @@ instead of 2,000, and the bands bench would have run for over an hour a
 corner. The source now steps every 100 ps, and its amplitude is set from the
 .noise density at that step, so the density at the tank frequency is kept
 within 20%.
+
+4 Frequency plan
+================
+
+4.1 Corner spread larger where MOS and MIM errors add
+------------------------------------------------------
+
+The first whole-VCO runs of the ``bands`` bench (schematic, 16 codes, VTUNE
+0.2 to 1.4 V) put the band ends as in the table below. At the locked corners
+slow MOS comes with high MIM and fast MOS with low MIM, so the two errors
+cancel and the band ends move by only 0.5%. At the crossings run by
+``characterize/crossings.toml`` (slow MOS with low MIM, fast MOS with high
+MIM) they add, and the ends move by +3.9% and -3.3%, more than the 3% that
+the plan allowed.
+
+.. list-table:: Band ends of the first array, schematic, bands bench
+   :header-rows: 1
+
+   * - Corner
+     - Band 0000 at 1.4 V (GHz)
+     - Band 1111 at 0.2 V (GHz)
+     - Least overlap (MHz)
+     - Peak KV (MHz/V)
+   * - tt, 1.8 V, 27 C
+     - 2.802
+     - 2.253
+     - 38.9
+     - 102.8
+   * - ss_cold
+     - 2.815
+     - 2.212
+     - 28.4
+     - 103.5
+   * - ff_hot
+     - 2.784
+     - 2.289
+     - 39.1
+     - 99.5
+   * - ss, 1.62 V, -40 C, low MIM
+     - 2.913
+     - 2.377
+     - 42.0
+     - 115.1
+   * - ff, 1.98 V, 85 C, high MIM
+     - 2.701
+     - 2.132
+     - 28.4
+     - 88.5
+
+Band 1111 misses 2.30 GHz by 77 MHz at slow MOS with low MIM, and band 0000
+clears 2.70 GHz by 1 MHz at fast MOS with high MIM, so the search window
+(VTUNE 0.5 to 1.3 V) misses at both crossings. The array step and the
+padding are resized from this spread, to band 0000 at 2.815 GHz or more at
+1.3 V and band 1111 at 2.205 GHz or less at 0.5 V, at typical.
+
+4.2 Tuning curve compressed at low VTUNE
+----------------------------------------
+
+The same runs show the tuning slope at 37 MHz/V between VTUNE 0.2 and 0.4 V
+and 98 MHz/V between 0.8 and 1.0 V in band 0000 at typical, so the peak KV is
+1.4 times the mean. The slice levels made by the bias cell were compressed to
+steps of 0.25, 0.24 and 0.20 V (0.08 V at the top at ss_cold), because each
+level was pulled up by 100 kOhm and the higher levels got less current. The
+level generator is being rebuilt for equal 0.30 V steps.
+
+4.3 Varactor gate time constant
+-------------------------------
+
+Bank A's gate time constant was about 10 ns with 4.9 kOhm and the 1.7 pF
+coupling MIM, so a 25 ns VTUNE plateau left about 5% of each step unsettled
+when the measurement began, and the wake-up frequency settled late. The gate
+resistors are now 2.75 kOhm (bank A) and 5.2 kOhm (banks B and C), which
+halves the time constant. The tank loss at band 1111 rose from 4.27 to
+4.39 mS in the startup bench at typical.
+
+4.4 Array resized for the crossing spread
+-----------------------------------------
+
+The array unit grew from an 8.25 um to a 9.1 um square MIM (67.3 fF
+differential a step, was 55.4 fF), the switch from 72 to 87.6 um to keep its
+Q at 46 at 2.8 GHz, and the padding shrank from 328 to 266 fF differential.
+The drain bias resistor went from 50 to 41 um of poly, because the larger
+unit would otherwise have stretched the off-state drain time constant from
+9.4 to 11 ns. With the whole VCO (``characterize`` runs of the band ends,
+schematic), band 0000 at 1.3 V now runs at 2.827 GHz at typical and
+2.725 GHz at fast MOS with high MIM, and band 1111 at 0.5 V at 2.203 GHz at
+typical.
+
+The bottom band still misses at slow MOS with low MIM: 2.338 GHz at 0.5 V.
+Its spread there is 6.0%, not 3.9%, because the bottom band is mostly MIM
+(padding and fifteen closed units), so the 13% MIM drop adds fully to the
+slow, cold MOS. Holding 2.295 GHz would need about 73 fF a step, which cuts
+the overlap of bands 0000 and 0001 at fast MOS with high MIM to about 12 MHz,
+since the frequency step grows as f cubed. The step is held at 67 fF, and the
+remaining miss needs a wider varactor range per band.
+
+4.5 Short plateau after a large VTUNE step
+------------------------------------------
+
+After the 1.2 V step of the mid-code bench, the frequency was still rising
+about 4 MHz every 3 ns at the end of a 25 ns plateau, so the deck read the
+1.4 V end of a band 15 to 20 MHz low. The slice levels are disturbed by the
+step and recover slowly through their pull-ups. The 1.4 V plateau of the
+``midstep`` bench is now 59 ns long.

@@ -22,8 +22,8 @@ C {ipin.sym} -400 160 0 0 {name=p_enc_n lab=enc_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CAP model=cap_mim_m3_1 W=28.8 L=28.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=tankp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gate_ap}
-T {Bank A, 115 fF/V: 4.9 kOhm keeps the gate time constant near 10 ns with the 1.7 pF coupling cap} 60 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RAP W=0.35 L=3.9 model=res_high_po spiceprefix=X mult=1}
+T {Bank A, 115 fF/V: 2.75 kOhm gives a 5 ns gate time constant with the 1.7 pF coupling cap} 60 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RAP W=0.35 L=1.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=vtune}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=gate_ap}
 C {lab_pin.sym} 180 0 0 0 {name=l5 lab=vss}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 870 200 0 0 {name=l21 lab=lvl3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CAN model=cap_mim_m3_1 W=28.8 L=28.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l22 lab=tankn}
 C {lab_pin.sym} 0 530 0 0 {name=l23 lab=gate_an}
-C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=RAN W=0.35 L=3.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=RAN W=0.35 L=1.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 470 0 0 {name=l24 lab=vtune}
 C {lab_pin.sym} 200 530 0 0 {name=l25 lab=gate_an}
 C {lab_pin.sym} 180 500 0 0 {name=l26 lab=vss}
@@ -78,7 +78,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CBP model=cap_mim_m3_1 W=18.2
 C {lab_pin.sym} 1200 -30 0 0 {name=l43 lab=tankp}
 C {lab_pin.sym} 1200 30 0 0 {name=l44 lab=gate_bp}
 T {Bank B, 45 fF/V, tuned only with enb high} 1260 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RBP W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RBP W=0.35 L=4.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l45 lab=tune_b}
 C {lab_pin.sym} 1400 30 0 0 {name=l46 lab=gate_bp}
 C {lab_pin.sym} 1380 0 0 0 {name=l47 lab=vss}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 2070 200 0 0 {name=l63 lab=lvl3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=CBN model=cap_mim_m3_1 W=18.2 L=18.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 470 0 0 {name=l64 lab=tankn}
 C {lab_pin.sym} 1200 530 0 0 {name=l65 lab=gate_bn}
-C {sky130_fd_pr/res_high_po.sym} 1400 500 0 0 {name=RBN W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 500 0 0 {name=RBN W=0.35 L=4.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 470 0 0 {name=l66 lab=tune_b}
 C {lab_pin.sym} 1400 530 0 0 {name=l67 lab=gate_bn}
 C {lab_pin.sym} 1380 500 0 0 {name=l68 lab=vss}
@@ -154,7 +154,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CCP model=cap_mim_m3_1 W=13.7
 C {lab_pin.sym} 2400 -30 0 0 {name=l101 lab=tankp}
 C {lab_pin.sym} 2400 30 0 0 {name=l102 lab=gate_cp}
 T {Bank C, 25 fF/V, tuned only with enc high} 2460 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=RCP W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=RCP W=0.35 L=4.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -30 0 0 {name=l103 lab=tune_c}
 C {lab_pin.sym} 2600 30 0 0 {name=l104 lab=gate_cp}
 C {lab_pin.sym} 2580 0 0 0 {name=l105 lab=vss}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 3270 200 0 0 {name=l121 lab=lvl3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 500 0 0 {name=CCN model=cap_mim_m3_1 W=13.7 L=13.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 470 0 0 {name=l122 lab=tankn}
 C {lab_pin.sym} 2400 530 0 0 {name=l123 lab=gate_cn}
-C {sky130_fd_pr/res_high_po.sym} 2600 500 0 0 {name=RCN W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 500 0 0 {name=RCN W=0.35 L=4.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 470 0 0 {name=l124 lab=tune_c}
 C {lab_pin.sym} 2600 530 0 0 {name=l125 lab=gate_cn}
 C {lab_pin.sym} 2580 500 0 0 {name=l126 lab=vss}

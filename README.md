@@ -1,0 +1,105 @@
+<!-- ------------------------------------------------------------------------
+     README.md  2.5 GHz LC VCO hard macro for SKY130
+     ------------------------------------------------------------------------ -->
+
+# 2.5 GHz LC VCO hard macro
+
+This is the LC VCO of the clock-multiplier PLL of a network SerDes, built in
+SKY130. It covers 2.30 to 2.70 GHz at every corner with a low, flat KV, and
+wakes from power-down within 100 ns so that the link can duty-cycle in idle.
+
+A complementary cross-coupled core drives a lumped 2 nH coil (Q 10 at
+2.5 GHz). The tank is tuned in 16 overlapping bands by a 4-bit
+binary-weighted array of switched cap_mim_m3_1 units, each switched by a
+grounded-source nfet_01v8 with a biased off state, and continuously inside a
+band by inversion-mode PMOS varactors on VTUNE. This is the switched-tuning
+technique of *RF-CMOS Oscillators with Switched Tuning* (Kral, Behbahani and
+Abidi, section II): most of the range comes from the array, so the varactor
+needs only enough span to make adjacent bands overlap, and KV stays low.
+
+```
+   ibias    pd          code[3:0]              vtune
+     |       |              |                    |
+ +---v-------v---+    +-----v------+              |
+ |   vco_bias    |    | vco_drive  |              |
+ +--+----+----+--+    +--+------+--+              |
+    |vbn |lvl |voff,mid  |sw    |off,en           |
+ +--v----v----v----------v------v-----------------v--+
+ |  vco_core:  pair + tail | varactor | capbank      |
+ +---------+-----------------------------+-----------+
+        tankp          vco_coil        tankn
+           +------------(2 nH)-----------+
+           |                             |
+        +--v-----------------------------v--+
+        |            vco_buffer             |--> clk (divide-by-2 input)
+        +-----------------------------------+
+```
+
+## 1 Ports
+
+The top cell `vco` (`spice/vco.spice`) has the following ports.
+
+| Port         | Direction | Description                                                      |
+|--------------|-----------|------------------------------------------------------------------|
+| vdd, vss     | supply    | 1.62 to 1.98 V                                                   |
+| ibias        | input     | 50 uA sourced into the pin by the PLL bias generator             |
+| pd           | input     | power-down, active high, CMOS level                              |
+| code0..code3 | input     | band select, binary; 0000 is the highest band                    |
+| vtune        | input     | continuous tuning, 0.2 to 1.4 V; frequency rises with vtune       |
+| clk          | output    | CMOS clock at the tank frequency, for a divide-by-2              |
+| tankp, tankn | inout     | coil terminals, brought out for probing and start-up noise       |
+
+## 2 Cells
+
+Leaf cells are xschem schematics in `xschem/`; the top level and the coil
+model are hand-written SPICE in `spice/`.
+
+| Cell         | Contents                                                                 |
+|--------------|--------------------------------------------------------------------------|
+| vco_core     | pair, varactor and array, fixed MIM padding, wire estimates              |
+| vco_pair     | nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs, nfet_01v8 tail      |
+| vco_varactor | banks A, B and C of four I-MOS pfet_01v8_lvt slices a side               |
+| vco_capbank  | 15 array units a side, in groups of 1, 2, 4 and 8                        |
+| vco_capunit  | cap_mim_m3_1 to a grounded-source nfet_01v8 switch, drain biased by poly |
+| vco_drive    | switch gates, off lines and bank enables from code and pd                |
+| vco_bias     | ibias diode and 1:80 tail mirror, precharge, mid-rail, levels, voff      |
+| vco_buffer   | AC-coupled self-biased differential input, CMOS output held low in pd    |
+| vco_coil     | 2 nH with 3.14 Ohm at 27 C and tc1 3.9e-3, a model, not drawn            |
+| vco_div2     | TSPC divide-by-2, the testbench load of clk (not part of the macro)      |
+
+The varactor departs from the specification's device. It uses
+pfet_01v8_lvt, the low-threshold flavour of the 1.8 V PMOS, because the
+kit's pfet_01v8 has |Vt| near 1.0 V, and 1.15 V at ss and -40 C. With VTUNE
+on its gates and its well at vdd, its inversion step lies at vdd - 1.15 =
+0.47 V at 1.62 V, and with VTUNE on its source and drain it needs gate levels
+below ground. The pfet_01v8_lvt slices put their joined source, drain and
+well on levels that follow mid-rail, so each slice's step lies inside the
+tuning range at every corner.
+
+## 3 Set-up and use
+
+The project needs the machine's EDA image: ngspice, xschem, the sky130A kit
+under `$PDK_ROOT`, Python 3 and the sign-off command `signoff`. `signoff` is
+the project's sign-off, and its last line is its verdict. Only SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
+
+Two commands do all the set-up and work:
+
+    make            # netlists of every cell from the xschem schematics
+    make test       # measurement tests, then signoff run signoff/vco.toml
+
+`.ci/run` installs the system packages, checks for the image's tools, and
+runs `make test`. Block benches of the first cut are in `characterize/`
+(`make -C characterize BUILD=DIR CORNER=tt`).
+
+## 4 Results
+
+RESULTS_TABLE
+
+## 5 Open items
+
+Everything not met or not built yet stands in `signoff/pending`, which the
+sign-off run prints. The main open items are the drawn and extracted core,
+the real-number model, the band-search logic and its flow, and the
+datasheet.

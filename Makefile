@@ -15,7 +15,7 @@ SOURCES   = $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM    = xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test unit signoff characterize clean
+.PHONY: all netlists test unit signoff crossings clean
 
 all: netlists
 
@@ -36,6 +36,11 @@ unit:
 
 signoff: netlists
 	signoff run signoff/vco.toml
+
+# Band plan at slow MOS with low MIM and fast MOS with high MIM, outside CI.
+# About 40 minutes on two cores; the result is recorded in the design notes.
+crossings: netlists
+	signoff run characterize/crossings.toml
 
 clean:
 	rm -rf $(BUILD)

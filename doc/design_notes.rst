@@ -185,10 +185,24 @@ padding are resized from this spread, to band 0000 at 2.815 GHz or more at
 
 The same runs show the tuning slope at 37 MHz/V between VTUNE 0.2 and 0.4 V
 and 98 MHz/V between 0.8 and 1.0 V in band 0000 at typical, so the peak KV is
-1.4 times the mean. The slice levels made by the bias cell were compressed to
+1.4 times the mean. The slice levels made by the bias cell are compressed to
 steps of 0.25, 0.24 and 0.20 V (0.08 V at the top at ss_cold), because each
-level was pulled up by 100 kOhm and the higher levels got less current. The
-level generator is being rebuilt for equal 0.30 V steps.
+level is pulled up by 100 kOhm and the higher levels get less current.
+
+A second level generator was built and run but is not in the design. It
+gives each level its own equal pfet_01v8_lvt current source and takes the
+follower gates from a ladder of 25 kOhm units centred on mid and fed from a
+copy of ibias, so that a step is I x R. On the bias bench its steps are 0.30
+V within 0.03 V at every corner (steps between clamped levels excepted). In
+the whole VCO at typical (``wake`` bench) it moved the wake-up frequency
+time at code 0000 from 41.5 ns to 219.6 ns. The disabled banks' gates pump
+mid through their transmission gates, mid drifts by about 100 mV over 300 ns
+on its 45 kOhm string, and the new levels follow it exactly. The fix to try
+next is a ladder fed from its own divider rather than the mid port, and a
+lower source impedance on mid. Its level settling, 23 to 157 ns to within
+20 mV, also misses the 15 ns aim, because a level's last approach runs
+through a 4 uA follower into 1.3 pF and starts only after the precharge
+window ends.
 
 4.3 Varactor gate time constant
 -------------------------------
@@ -229,3 +243,80 @@ about 4 MHz every 3 ns at the end of a 25 ns plateau, so the deck read the
 1.4 V end of a band 15 to 20 MHz low. The slice levels are disturbed by the
 step and recover slowly through their pull-ups. The 1.4 V plateau of the
 ``midstep`` bench is now 59 ns long.
+
+5 Varactor characterisation
+===========================
+
+The one-slice and whole-bank C-V benches (``make -C characterize BUILD=DIR
+CORNER=tt varactor_cv varactor_bank``) drive the gates through the coupling
+MIM with a 2.5 GHz differential sine of 0.7 V peak and take the capacitance
+from the fundamental reactive current. They were run with ideal levels at
+mid-rail + 0.55 V + (-0.45, -0.15, +0.15, +0.45) V and the first gate
+resistors (4.9 and 9.9 kOhm). The slope over mid-rail +-0.4 V, in fF/V
+differential, is given in the table below. At ss and ff the fixed 0.55 V
+offset does not follow the threshold, so those columns are rough.
+
+.. list-table:: Varactor slope, schematic, varactor_bank bench
+   :header-rows: 1
+
+   * - Banks tuning
+     - tt
+     - ss
+     - ff
+     - tt at 1.2 V peak
+     - Largest 0.2 V slope / mean, tt
+   * - A
+     - 114.9
+     - 109.2
+     - 114.9
+     - 102.5
+     - 1.12
+   * - A and C
+     - 140.6
+     - 133.6
+     - 140.6
+     - 125.4
+     - 1.12
+   * - A and B
+     - 160.0
+     - 152.0
+     - 160.0
+     - 142.7
+     - 1.13
+   * - A, B and C
+     - 185.8
+     - 176.4
+     - 185.7
+     - 165.7
+     - 1.12
+
+Bank A alone at tt, differential, is given below. The mid-rail capacitance
+of the whole varactor is 227.6 fF at every bank setting, so enabling a bank
+changes only the slope.
+
+.. list-table:: Bank A against VTUNE, tt, schematic
+   :header-rows: 1
+
+   * - VTUNE (V)
+     - 0.1
+     - 0.3
+     - 0.5
+     - 0.7
+     - 0.9
+     - 1.1
+     - 1.3
+     - 1.5
+     - 1.7
+   * - C (fF)
+     - 298.3
+     - 289.6
+     - 273.2
+     - 251.6
+     - 227.6
+     - 201.8
+     - 181.2
+     - 173.7
+     - 180.0
+
+The tank swings 1.1 to 1.3 V peak differential at typical, not the 0.6 to
+0.8 V of the plan, and at that amplitude the slope falls by about 11%.

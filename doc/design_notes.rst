@@ -320,3 +320,24 @@ changes only the slope.
 
 The tank swings 1.1 to 1.3 V peak differential at typical, not the 0.6 to
 0.8 V of the plan, and at that amplitude the slope falls by about 11%.
+
+6 Wake-up
+=========
+
+6.1 Frequency drift at code 0000 through mid
+--------------------------------------------
+
+The first whole-VCO sign-off run missed the wake-up frequency row at ff_hot:
+111.6 ns at code 0000 against the specification's 100 ns, with 41.5 ns at
+typical and 64.2 ns at ss_cold. The frequency rose 0.56% above its final value
+by 97 ns and decayed with a time constant of about 150 ns. At code 0000
+banks B and C are disabled and hold their gates on mid through transmission
+gates, so mid's 45 kOhm string tap and about 2.5 pF of gate and coupling
+capacitance set that time constant, and the tank's pumping current sets the
+offset. The string units went from 15 kOhm (res_high_po 0.35 x 14) to 3.5
+kOhm (1.41 x 14), so mid sits behind about 10 kOhm and the string draws 43 uA
+instead of 10 uA, and the string header grew from 10 to 40 um. The wake
+bench then gave 22.4 ns at code 0000 and 34.0 ns at code 1111 at ff_hot, and
+28.7 and 42.8 ns at typical (schematic, before the header change). The bias
+cell's active current rises by about 33 uA, past the plan's 0.1 mA for ibias,
+levels and mid-rail; the active-current row has 4 mA of margin.

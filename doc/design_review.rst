@@ -149,3 +149,76 @@ gave two more cases.
      - bands runs outside CI at slow MOS with low MIM and fast MOS with
        high MIM, and the array sized from that spread before layout
      - crossing runs *not built*
+
+3 Review of the changed plan
+============================
+
+The first transistor-level build changed the plan: the array step grew from
+56 to 67.3 fF and the padding shrank to 266 fF for the spread measured at the
+process crossings, the varactor gate resistors were halved, the top cell
+gained the coil terminals as ports, and the benches' plateaus, time step and
+start-up figure were fixed. A fresh reviewer was given only the
+specification, the plan and a list of these changes, and reworked them with
+numbers, partly from a reconstruction of the band plan from stored runs and
+five short ngspice runs. The faults found are listed below.
+
+.. list-table:: Faults of the changed plan
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - C1
+     - at ss_cold the compressed slice levels flatten the tuning curve above
+       VTUNE 1.2 V, so bands 0000 to 0011 rise only 21 to 23 MHz from
+       mid-rail to 1.3 V, while the larger step needs 27.5 to 30.7 MHz;
+       targets near 2.631 and 2.681 GHz pick a band that cannot reach them
+     - serious
+     - equal 0.30 V level steps at every corner (the second level
+       generator, once its mid drift is fixed), or an asymmetric search
+     - band_search at ss_cold with 1 MHz targets *not built*; bands at
+       ss_cold
+   * - C2
+     - the least overlap of the resized array is about 19 MHz at ss_cold
+       and at fast MOS with high MIM (pairs 0001/0010 and 0010/0011), not
+       the 26 MHz quoted for the top pair
+     - minor
+     - the level fix of C1; overlap printed per pair
+     - row band_overlap at every corner; crossings run
+   * - C3
+     - peak KV reconstructs to 117.5 MHz/V at slow MOS with low MIM, 2%
+       from the limit, and a 0.2 V window off the grid can read higher
+     - minor
+     - flatten the C-V with the level fix, or trim bank A's slope by 5%
+     - crossings run; VTUNE in 0.1 V steps at code 0000 *not built*
+   * - C4
+     - the start-up figure (G_loss - G_running)/G_loss counts the pairs'
+       output conductance on the gain side: at ff_hot it reads 3.66 where
+       G_m/(G_loss + G_ds) is 2.78, and it reads the loss at the
+       small-signal resonance rather than where band 1111 oscillates
+     - minor
+     - take the loss with the pairs biased, at the oscillation frequency
+     - row startup; still open, the figure is the one defined in the bench
+   * - C5
+     - the 1 kOhm VTUNE source adds to the gate time constant, so a bank A
+       gate is still 12 to 13.5% short of a 0.2 V step over the measured
+       window; plateaus read 27 to 30 mV low, which is conservative
+     - minor
+     - count the source in the budget or lengthen the plateaus
+     - bands plateaus; still open
+   * - C6
+     - the CPU budget is about 1.6 times low: 16 min a corner for bands,
+       32 min for the 30 midstep runs, 5.4 min a corner for wake
+     - minor
+     - record the measured times; shorten midstep
+     - CI wall time, recorded in the README
+   * - C7
+     - the band 1111 target of 2.205 GHz assumes a 4.3% spread, while
+       +6.0% was measured at slow MOS with low MIM, which needs 2.170 GHz;
+       coverage_low misses there at 2.318 GHz
+     - serious at the crossing
+     - more varactor range per band rather than a larger step
+     - crossings run; still open and listed

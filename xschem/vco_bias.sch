@@ -222,72 +222,72 @@ C {lab_pin.sym} 1000 1500 0 0 {name=l137 sig_type=std_logic lab=win}
 C {lab_pin.sym} 1040 1500 0 0 {name=l138 sig_type=std_logic lab=vss}
 T {25 mV drop at 1 mA} 1065 1540 0 0 0.2 0.2 {}
 T {Mid-rail and level string} 240 1640 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1760 0 0 {name=Mh L=0.25 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1760 0 0 {name=Mh L=0.25 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1730 0 0 {name=l139 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 1790 0 0 {name=l140 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 280 1760 0 0 {name=l141 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 320 1760 0 0 {name=l142 sig_type=std_logic lab=vdd}
 T {string header, under 5 mV drop} 345 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 660 1760 0 0 {name=Rs1 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 660 1760 0 0 {name=Rs1 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 660 1730 0 0 {name=l143 sig_type=std_logic lab=vss_tap0_0}
 C {lab_pin.sym} 660 1790 0 0 {name=l144 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 1760 0 0 {name=l145 sig_type=std_logic lab=vss}
-T {15 kOhm unit, 12 in the string} 705 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1020 1760 0 0 {name=Rs2 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+T {3.5 kOhm unit, 12 in the string. 43 uA puts mid behind 10 kOhm, so the disabled banks' gates let it settle within 30 ns of wake-up} 705 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1020 1760 0 0 {name=Rs2 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1020 1730 0 0 {name=l146 sig_type=std_logic lab=vss_tap0_1}
 C {lab_pin.sym} 1020 1790 0 0 {name=l147 sig_type=std_logic lab=vss_tap0_0}
 C {lab_pin.sym} 1000 1760 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {15 kOhm unit, 12 in the string} 1065 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1380 1760 0 0 {name=Rs3 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+T {3.5 kOhm unit, 12 in the string} 1065 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1380 1760 0 0 {name=Rs3 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1380 1730 0 0 {name=l149 sig_type=std_logic lab=tap0}
 C {lab_pin.sym} 1380 1790 0 0 {name=l150 sig_type=std_logic lab=vss_tap0_1}
 C {lab_pin.sym} 1360 1760 0 0 {name=l151 sig_type=std_logic lab=vss}
-T {15 kOhm unit, 12 in the string} 1425 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1740 1760 0 0 {name=Rs4 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+T {3.5 kOhm unit, 12 in the string} 1425 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1740 1760 0 0 {name=Rs4 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1740 1730 0 0 {name=l152 sig_type=std_logic lab=tap0_tap1_0}
 C {lab_pin.sym} 1740 1790 0 0 {name=l153 sig_type=std_logic lab=tap0}
 C {lab_pin.sym} 1720 1760 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {15 kOhm unit, 12 in the string} 1785 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1760 0 0 {name=Rs5 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+T {3.5 kOhm unit, 12 in the string} 1785 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1760 0 0 {name=Rs5 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1730 0 0 {name=l155 sig_type=std_logic lab=tap1}
 C {lab_pin.sym} 2100 1790 0 0 {name=l156 sig_type=std_logic lab=tap0_tap1_0}
 C {lab_pin.sym} 2080 1760 0 0 {name=l157 sig_type=std_logic lab=vss}
-T {15 kOhm unit, 12 in the string} 2145 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2460 1760 0 0 {name=Rs6 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+T {3.5 kOhm unit, 12 in the string} 2145 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2460 1760 0 0 {name=Rs6 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2460 1730 0 0 {name=l158 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 2460 1790 0 0 {name=l159 sig_type=std_logic lab=tap1}
 C {lab_pin.sym} 2440 1760 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {15 kOhm unit, 12 in the string} 2505 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2820 1760 0 0 {name=Rs7 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+T {3.5 kOhm unit, 12 in the string} 2505 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2820 1760 0 0 {name=Rs7 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2820 1730 0 0 {name=l161 sig_type=std_logic lab=tap2}
 C {lab_pin.sym} 2820 1790 0 0 {name=l162 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 2800 1760 0 0 {name=l163 sig_type=std_logic lab=vss}
-T {15 kOhm unit, 12 in the string} 2865 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 2020 0 0 {name=Rs8 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+T {3.5 kOhm unit, 12 in the string} 2865 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 2020 0 0 {name=Rs8 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1990 0 0 {name=l164 sig_type=std_logic lab=tap2_tap3_0}
 C {lab_pin.sym} 300 2050 0 0 {name=l165 sig_type=std_logic lab=tap2}
 C {lab_pin.sym} 280 2020 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {15 kOhm unit, 12 in the string} 345 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 660 2020 0 0 {name=Rs9 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+T {3.5 kOhm unit, 12 in the string} 345 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 660 2020 0 0 {name=Rs9 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 660 1990 0 0 {name=l167 sig_type=std_logic lab=tap3}
 C {lab_pin.sym} 660 2050 0 0 {name=l168 sig_type=std_logic lab=tap2_tap3_0}
 C {lab_pin.sym} 640 2020 0 0 {name=l169 sig_type=std_logic lab=vss}
-T {15 kOhm unit, 12 in the string} 705 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1020 2020 0 0 {name=Rs10 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+T {3.5 kOhm unit, 12 in the string} 705 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1020 2020 0 0 {name=Rs10 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1020 1990 0 0 {name=l170 sig_type=std_logic lab=tap3_vsw_0}
 C {lab_pin.sym} 1020 2050 0 0 {name=l171 sig_type=std_logic lab=tap3}
 C {lab_pin.sym} 1000 2020 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {15 kOhm unit, 12 in the string} 1065 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1380 2020 0 0 {name=Rs11 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+T {3.5 kOhm unit, 12 in the string} 1065 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1380 2020 0 0 {name=Rs11 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1380 1990 0 0 {name=l173 sig_type=std_logic lab=tap3_vsw_1}
 C {lab_pin.sym} 1380 2050 0 0 {name=l174 sig_type=std_logic lab=tap3_vsw_0}
 C {lab_pin.sym} 1360 2020 0 0 {name=l175 sig_type=std_logic lab=vss}
-T {15 kOhm unit, 12 in the string} 1425 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1740 2020 0 0 {name=Rs12 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+T {3.5 kOhm unit, 12 in the string} 1425 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1740 2020 0 0 {name=Rs12 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1740 1990 0 0 {name=l176 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 1740 2050 0 0 {name=l177 sig_type=std_logic lab=tap3_vsw_1}
 C {lab_pin.sym} 1720 2020 0 0 {name=l178 sig_type=std_logic lab=vss}
-T {15 kOhm unit, 12 in the string} 1785 2060 0 0 0.2 0.2 {}
+T {3.5 kOhm unit, 12 in the string} 1785 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2020 0 0 {name=Cmid model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1990 0 0 {name=l179 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 2100 2050 0 0 {name=l180 sig_type=std_logic lab=vss}

@@ -341,3 +341,14 @@ bench then gave 22.4 ns at code 0000 and 34.0 ns at code 1111 at ff_hot, and
 28.7 and 42.8 ns at typical (schematic, before the header change). The bias
 cell's active current rises by about 33 uA, past the plan's 0.1 mA for ibias,
 levels and mid-rail; the active-current row has 4 mA of margin.
+
+6.2 Ripple on the slice levels
+------------------------------
+
+The bands bench prints the peak-to-peak ripple on each slice level over the
+last 20 ns of every code. In the sign-off run the largest was 52.8 mV at
+typical, 38.2 mV at ss_cold and 46.3 mV at ff_hot, against the plan's 20 mV
+for the second-harmonic current of the joined slices. The same figure with
+the second level generator was 50 mV at code 0000, so the 1 pF bypass sets
+it and not the level drive. This is not fixed. A larger bypass lengthens the
+level settling at wake-up, so the two are to be sized together.

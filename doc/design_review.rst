@@ -103,7 +103,8 @@ pending list of the sign-off configuration.
      - minor
      - joined terminals on the level nodes, each bypassed by about 1 pF
        of MIM
-     - level ripple printed by the bands bench *not built*
+     - level ripple printed by the bands bench: 38 to 53 mV peak-to-peak
+       at the three corners, above the 20 mV aim; still open
    * - R12
      - start-up margin sized at exactly 2 falls to 1.95 with the gate-bias
        resistors and the pairs' output conductance
@@ -114,7 +115,8 @@ pending list of the sign-off configuration.
      - 112 separate start-ups put the bands bench at 17 minutes a corner
      - minor
      - one transient a code with VTUNE stepped inside it
-     - CI wall time, recorded in the README
+     - CI wall time, recorded in the README: the bands bench still takes
+       about 21 minutes a corner
 
 2 Second review
 ===============

@@ -1,0 +1,158 @@
+# ---------------------------------------------------------------------------
+# test_decks.py  Known answers for the measurements inside the benches
+# ---------------------------------------------------------------------------
+import math
+import re
+import shutil
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Same settings as the sign-off runs, which the decks' control code expects.
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+BOLTZMANN = 1.380649e-23
+
+
+def control_block(bench):
+    """The .control section of a bench, exactly as the bench runs it."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    match = re.search(r"^\.control\n.*?^\.endc\n", text, re.S | re.M)
+    if not match:
+        raise AssertionError(f"benches/{bench}.sp has no .control section")
+    return match.group(0)
+
+
+def run_deck(circuit, bench):
+    """Runs a test circuit under a bench's control code; returns its figures and files."""
+    folder = Path(tempfile.mkdtemp(prefix="deck_"))
+    try:
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "test.sp").write_text(f"{bench} test circuit\n{circuit}\n{control_block(bench)}.end\n")
+        result = subprocess.run(["ngspice", "-b", "test.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=120)
+        figures = {}
+        for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
+            figures.setdefault(name, []).append(float(value))
+        files = {path.name: path.read_text() for path in folder.iterdir() if path.suffix == ".txt"}
+        errors = [line for line in (result.stdout + result.stderr).splitlines()
+                  if line.lower().startswith("error")]
+        return figures, files, errors
+    finally:
+        shutil.rmtree(folder)
+
+
+# ---------------------------------------------------------------------------
+# Known circuits
+# ---------------------------------------------------------------------------
+# A 250 Ohm, 2 nH, 2 pF tank with a negative conductance of 0.24 S/V times
+# the voltage that iref makes across 1 kOhm: -12 mS with 50 uA, none with
+# the reference removed. Loop gain 12 / 4 = 3.
+TANK = """
+iref    0 control 50u
+rcontrol control 0 1k
+rloss   tankp tankn 250
+lcoil   tankp tankn 2n
+ctank   tankp tankn 2p
+bcore   tankp tankn i = -0.24*v(control)*v(tankp,tankn)
+rground tankn 0 1meg
+itest   tankn tankp dc 0 ac 1
+"""
+
+# Supply and reference currents of 1 mA and 50 uA, doubled and halved when
+# every code bit is set, so each code prints its own value.
+CURRENTS = """
+.param bit0=0 bit1=0 bit2=0 bit3=0
+vdd     vdd 0 1.8
+rsupply vdd 0 {1.8k/(1+bit0)}
+vsource source 0 1.8
+vibias  source ibias 0
+rbias   ibias 0 {36k*(1+bit3)}
+vtank   tankp 0 sin(0.9 0.5 2.5g)
+rtank   tankp 0 1k
+"""
+
+
+class StartupTest(unittest.TestCase):
+    def test_known_loop_gain(self):
+        figures, _, errors = run_deck(TANK, "startup")
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["gain_margin"][0], 3.0, delta=0.03)
+        self.assertAlmostEqual(figures["loss_ms"][0], 4.0, delta=0.04)
+        resonance = 1 / (2 * math.pi * math.sqrt(2e-9 * 2e-12)) / 1e9
+        self.assertAlmostEqual(figures["resonance_ghz"][0], resonance, delta=0.01)
+
+    def test_weaker_core_reads_lower(self):
+        figures, _, _ = run_deck(TANK.replace("-0.24*", "-0.12*"), "startup")
+        self.assertAlmostEqual(figures["gain_margin"][0], 1.5, delta=0.02)
+
+    def test_missing_reference_reports_error(self):
+        _, _, errors = run_deck(TANK.replace("iref    0 control 50u", "vcontrol control 0 50m"), "startup")
+        self.assertNotEqual(errors, [])
+
+    # Listed miss: the deck still prints gain_margin = -0 beside the ngspice
+    # error. The sign-off voids any run with an ngspice error, so the row
+    # fails there, but the deck itself does not withhold the figure.
+    @unittest.expectedFailure
+    def test_missing_reference_fails(self):
+        figures, _, errors = run_deck(TANK.replace("iref    0 control 50u", "vcontrol control 0 50m"),
+                                      "startup")
+        self.assertNotEqual(errors, [])
+        self.assertNotIn("gain_margin", figures)
+
+
+class CurrentTest(unittest.TestCase):
+    def test_supply_plus_reference(self):
+        figures, _, errors = run_deck(CURRENTS, "current")
+        self.assertEqual(errors, [])
+        self.assertEqual(len(figures["active_ma"]), 2)
+        self.assertAlmostEqual(figures["active_ma"][0], 1.05, delta=0.005)
+        self.assertAlmostEqual(figures["active_ma"][1], 2.025, delta=0.005)
+        self.assertAlmostEqual(figures["swing_code00_v"][0], 1.0, delta=0.01)
+
+    def test_missing_supply_fails(self):
+        figures, _, errors = run_deck(CURRENTS.replace("vdd     vdd 0 1.8", "rdd vdd 0 1k"), "current")
+        self.assertNotEqual(errors, [])
+        self.assertNotIn("active_ma", figures)
+
+
+class PowerdownTest(unittest.TestCase):
+    def test_microamps(self):
+        circuit = CURRENTS.replace("{1.8k/(1+bit0)}", "{1.8meg/(1+bit0)}").replace("{36k*(1+bit3)}",
+                                                                               "{3.6meg*(1+bit3)}")
+        figures, _, errors = run_deck(circuit, "powerdown")
+        self.assertEqual(errors, [])
+        self.assertAlmostEqual(figures["current_ua"][0], 1.5, delta=0.01)
+        self.assertAlmostEqual(figures["current_ua"][1], 2.25, delta=0.01)
+
+
+class NoiseTest(unittest.TestCase):
+    def test_tank_loss_and_noise(self):
+        # The tank alone is quiet but for its 250 Ohm, so the input noise is
+        # 4kT/R. A cubic term limits the oscillation at 1 V peak.
+        circuit = TANK.replace("bcore   tankp tankn i = -0.24*v(control)*v(tankp,tankn)",
+                               "bcore   tankp tankn i = -0.24*v(control)*v(tankp,tankn)"
+                               " + 0.0107*v(tankp,tankn)^3"
+                               "\n.ic v(tankp)=0.05")
+        _, files, errors = run_deck(circuit, "noise")
+        self.assertEqual(errors, [])
+        values = dict(line.split() for line in files["noise.txt"].splitlines())
+        resonance = 1 / (2 * math.pi * math.sqrt(2e-9 * 2e-12))
+        self.assertAlmostEqual(float(values["f0_hz"]) / resonance, 1.0, delta=0.003)
+        self.assertAlmostEqual(float(values["rp_ohm"]), 250, delta=2.5)
+        self.assertAlmostEqual(float(values["q_tank"]), 250 / (2 * math.pi * resonance * 2e-9), delta=0.1)
+        noise = 4 * BOLTZMANN * 300.15 / 250
+        self.assertAlmostEqual(float(values["inoise_a2_per_hz"]) / noise, 1.0, delta=0.02)
+        self.assertAlmostEqual(float(values["amplitude_v"]), 1.0, delta=0.03)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -95,7 +95,56 @@ runs `make test`. Block benches of the first cut are in `characterize/`
 
 ## 4 Results
 
-RESULTS_TABLE
+The table below gives each row of the specification with its worst figure
+at each corner, from the sign-off run `signoff run signoff/vco.toml` of
+`.ci/run` on a clean clone (SIGNOFF OPEN). Every figure comes from the
+schematic netlists (xschem, with junction areas and estimated wire loads),
+none from an extracted layout, because the core is not drawn yet. The
+mid-code overlap is the worst of ten fixed-seed mismatch samples. An empty
+cell is a corner at which the specification does not state the row, and
+"no figure" a row whose bench is not built yet. The phase noise is an
+estimate from .noise, the tank loss and a transient's amplitude, not a
+simulation of the oscillator's noise.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| coverage_low | at most 2.3 | GHz | 2.192 | 2.148 | 2.231 | schematic |
+| coverage_high | at least 2.7 | GHz | 2.83 | 2.848 | 2.805 | schematic |
+| band_overlap | at least 15 | MHz | 32.9 | 22.14 | 32.84 | schematic |
+| midstep_overlap | at least 15 | MHz | 41.84 | 32.54 | 41.66 | schematic |
+| kv | at most 120 | MHz/V | 102.9 | 107.9 | 95.67 | schematic |
+| amplitude | at least 0.6 | V | 1.01 | 1.204 | 0.8079 | schematic |
+| wake_amplitude | at most 100 | ns | 10.51 | 13.74 | 9.636 | schematic |
+| wake_frequency | at most 100 | ns | 41.84 | 39.91 | 33.05 | schematic |
+| active_current | at most 9.5 | mA | 5.507 |  |  | schematic |
+| powerdown_current | at most 2 | uA |  |  | 0.3304 | schematic |
+| function_typical | at least 16 |  | 16 |  |  | schematic |
+| powerdown_typical | at least 1 |  | 1 |  |  | schematic |
+| function_corners | at least 16 |  | 16 | 16 | 16 | schematic |
+| startup | at least 2 |  | 4.229 | 5.354 | 3.333 | schematic |
+| model_agreement | at most 1 | % | no figure | no figure | no figure | not built |
+| band_search | at most 0 |  | no figure | no figure | no figure | not built |
+| logic_bench | at most 0 |  | no figure |  |  | not built |
+| logic_reset | at most 0 |  | no figure |  |  | not built |
+| flow_setup | at least 0 | ns | no figure |  |  | not built |
+| flow_hold | at least 0 | ns | no figure |  |  | not built |
+| flow_routing | at most 0 |  | no figure |  |  | not built |
+| phase_noise (stretch) | at most -110 | dBc/Hz | -121.4 | -124.1 | -118.8 | schematic |
+
+The band ends move from typical by +0.6% and -0.9% at band 0000 and by -2.0%
+and +1.8% at band 1111 over the locked corners. Where MOS and MIM errors add
+(`make crossings` and the band-end runs outside CI) band 0000 moved by +3.9%
+and -3.3% and band 1111 by +6.0%, and band 1111 then misses 2.30 GHz at slow
+MOS with low MIM (design notes, section 4).
+
+The planted fault `tests/faults/tail_fingers.patch` (a tail drawn with 8
+fingers instead of 80) is caught by the startup row, which reads 0.57 to 1.02
+with it.
+
+`.ci/run` took 1353 s (22.6 minutes) on 8 cores. The bands bench is the
+longest run, about 21 minutes a corner with the other benches running beside
+it.
+
 
 ## 5 Open items
 

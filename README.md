@@ -14,7 +14,8 @@ binary-weighted array of switched cap_mim_m3_1 units, each switched by a
 grounded-source nfet_01v8 with a biased off state, and continuously inside a
 band by inversion-mode PMOS varactors on VTUNE. This is the switched-tuning
 technique of *RF-CMOS Oscillators with Switched Tuning* (Kral, Behbahani and
-Abidi, section II): most of the range comes from the array, so the varactor
+Abidi, sections "Switch-Selected Tuning & Results" and "Switched Tuning
+Capacitors"): most of the range comes from the array, so the varactor
 needs only enough span to make adjacent bands overlap, and KV stays low.
 
 ```

@@ -142,9 +142,9 @@ The planted fault `tests/faults/tail_fingers.patch` (a tail drawn with 8
 fingers instead of 80) is caught by the startup row, which reads 0.57 to 1.02
 with it.
 
-`.ci/run` took 1353 s (22.6 minutes) on 8 cores. The bands bench is the
-longest run, about 21 minutes a corner with the other benches running beside
-it.
+`.ci/run` took 1505 s (25.1 minutes) on 8 cores in its last run, and 1353 s
+in the run before it, with the same figures. The bands bench is the longest
+run, about 21 minutes a corner with the other benches running beside it.
 
 
 ## 5 Open items

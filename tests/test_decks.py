@@ -81,6 +81,64 @@ rtank   tankp 0 1k
 """
 
 
+# Slice levels with a known ripple of 20, 40, 60 and 80 mV peak-to-peak,
+# and a tail node at 0.35 V, inside the hierarchy that the benches probe.
+HIERARCHY = """
+.param bit0=0 bit1=0 bit2=0 bit3=0
+.subckt pair
+vtail tail 0 0.35
+.ends pair
+.subckt core
+xpair pair
+.ends core
+.subckt macro tankp tankn
+vlevel0 lvl0 0 sin(1.0 0.01 5g)
+vlevel1 lvl1 0 sin(1.3 0.02 5g)
+vlevel2 lvl2 0 sin(1.6 0.03 5g)
+vlevel3 lvl3 0 sin(1.7 0.04 5g)
+rlevel0 lvl0 0 1k
+rlevel1 lvl1 0 1k
+rlevel2 lvl2 0 1k
+rlevel3 lvl3 0 1k
+xcore core
+.ends macro
+vtankp  tankp 0 sin(0.9 0.3 2.5g)
+vtankn  tankn 0 sin(0.9 -0.3 2.5g)
+vsweep  vtune_source 0 0.9
+vpd     pd 0 0
+vclk    clk 0 0
+vdiv    div 0 0
+vcode0  code0 0 0
+vcode1  code1 0 0
+vcode2  code2 0 0
+vcode3  code3 0 0
+xvco    tankp tankn macro
+"""
+
+
+class RippleTest(unittest.TestCase):
+    def test_each_level_in_order(self):
+        figures, _, errors = run_deck(HIERARCHY, "bands")
+        self.assertEqual(errors, [])
+        ripple = figures["level_ripple_mv"]
+        self.assertEqual(len(ripple), 64)
+        for code in range(16):
+            for level, expected in enumerate((20, 40, 60, 80)):
+                self.assertAlmostEqual(ripple[4 * code + level], expected, delta=0.5)
+
+    def test_missing_level_fails(self):
+        figures, _, errors = run_deck(HIERARCHY.replace("rlevel3 lvl3 0 1k", "").replace(
+            "vlevel3 lvl3 0 sin(1.7 0.04 5g)", ""), "bands")
+        self.assertNotEqual(errors, [])
+
+
+class TailTest(unittest.TestCase):
+    def test_tail_voltage(self):
+        figures, _, errors = run_deck(HIERARCHY, "function")
+        self.assertEqual(errors, [])
+        self.assertEqual(figures["tail_vds_v"], [0.35, 0.35])
+
+
 class StartupTest(unittest.TestCase):
     def test_known_loop_gain(self):
         figures, _, errors = run_deck(TANK, "startup")

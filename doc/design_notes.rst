@@ -352,3 +352,155 @@ for the second-harmonic current of the joined slices. The same figure with
 the second level generator was 50 mV at code 0000, so the 1 pF bypass sets
 it and not the level drive. This is not fixed. A larger bypass lengthens the
 level settling at wake-up, so the two are to be sized together.
+
+7 Tuning curve at every corner
+==============================
+
+The figures in this section come from a band-ends run (codes 0000, 0111,
+1000 and 1111, VTUNE 0.2 to 1.4 V in 0.1 V steps, 17 ns plateaus) of the
+whole VCO on schematic netlists, run with ``signoff sim`` at one corner at a
+time, and from a one-side C-V sweep of bank A driven by a 2.5 GHz sine at the
+tank amplitude. Neither is a sign-off run.
+
+7.1 Lower slices in accumulation at the top of VTUNE
+----------------------------------------------------
+
+At 1.62 V and -40 C the curve fell at the top of VTUNE (band 0000 lost 0.3
+MHz from 1.2 to 1.4 V at ss_cold, 1.8 to 2.4 MHz where the MIM was low). The
+C-V sweep showed the cause. A pfet_01v8_lvt slice has its least capacitance
+about 0.45 V below its well at ss and -40 C (0.2 V at typical), and it rises
+again above that. With every well on its own level, the slices on lvl0 and
+lvl1 were past that minimum for all VTUNE above about 0.7 V and added
+capacitance as VTUNE rose, while the clamped top slices had no step left to
+give. Every well of every bank is now on lvl3, so no slice starts to rise
+before VTUNE reaches about lvl3 - 0.45 V, and the slices are L 0.35 um
+instead of 0.5 um, which lowers their threshold by about 60 mV and moves the
+top step up. With the same levels the top 0.1 V step at ss_cold went from a
+fall of 4 fF a side to a rise. In the whole VCO the least 0.1 V slope is now
+6.4 MHz/V at ss_cold and 0.4 MHz/V at fast NMOS and slow PMOS with low MIM,
+1.62 V, -40 C (band 0000, 1.3 to 1.4 V), against 36 to 41 MHz/V at typical.
+
+7.2 Level steps compressed by the pull-up resistors
+---------------------------------------------------
+
+The 100 kOhm pull-ups gave each level less current the higher it sat, so
+the follower Vgs fell with the level and the steps were 0.25, 0.24 and 0.20
+V at typical. Each level now has its own 10 uA pfet_01v8 source, mirrored from
+ibias, and each follower is a replica of a slice (L 0.35 um, well on lvl3).
+The levels at typical are 0.854, 1.161, 1.476 and 1.734 V, so the three steps
+are 0.307, 0.315 and 0.258 V; the last is short because lvl3 runs into the
+source's headroom 70 mV below vdd.
+
+7.3 KV peak at low supply and cold
+----------------------------------
+
+At 1.62 V and -40 C the two upper slices cannot reach levels above vdd, so
+their steps bunch near vdd - |Vt| (about 0.8 V) and KV peaked at 125 MHz/V at
+ss_cold, with a largest 0.2 V slope 1.5 times the mean. The taps were moved
+from 1/4, 5/12, 7/12 and 3/4 of vdd to 4/24, 9/24, 14/24 and 19/24, which
+spreads the lower steps down to about 0.3 V. ss_cold then read 117 MHz/V. At
+fast NMOS and slow PMOS with low MIM (1.62 V, -40 C) the band 0000 runs near
+3.0 GHz and read 131 MHz/V, so bank A was trimmed by 9% and bank B by 6%.
+That gave 118 MHz/V there and 107 MHz/V at ss_cold, with 82 MHz/V at typical.
+The C-V sweep shows that no choice of taps brings the cold slope below about
+250 fF/V a side, because at 1.62 V and -40 C all four steps must fit between
+0.2 V and vdd - |Vt|.
+
+7.4 Band plan for a 6% spread
+-----------------------------
+
+The unit MIM went from 9.1 to 9.65 um and its switch from 87.6 to 98.6 um
+(Q kept), the drain resistor from 41 to 37 um to hold the off-state time
+constant, and the padding from 8.0 to 7.72 um a side. At typical band 0000
+reaches 2.849 GHz at 1.4 V and band 1111 starts at 2.159 GHz at 0.2 V. At the
+locked corners band 0000 is at 2.845, 2.867 and 2.820 GHz at 1.3 V and band
+1111 at 2.173, 2.126 and 2.213 GHz at 0.5 V (tt, ss_cold, ff_hot). These are
+schematic figures. The drawn core adds tank wiring that the plan does not
+absorb yet (section 8).
+
+7.5 Oxide stress on the varactor gates
+--------------------------------------
+
+A gate swings with the tank around VTUNE, so at VTUNE 0.2 V its trough lies
+below ground while lvl3 sits near vdd. With about 80% of the tank swing on
+the gate, the lvl3 slices saw 2.28 V at 1.98 V and -40 C in the first design.
+Three changes were tried. This limit is still missed.
+
+1. A common well on lvl3 leaves the worst voltage where it was, since the top
+   slice already sat there. The device-voltage bench reads 2.007 V at
+   typical and 2.31 V at 1.98 V and -40 C with the design as it stands.
+2. A ceiling of 1.6 V on the level sources' supply (C-V sweep) gave 2.02 V
+   at 1.98 V and -40 C and made the typical curve less flat (largest 0.2 V
+   slope 1.17 times the mean, was 1.09). It also must not bind at 1.62 V,
+   where lvl3 needs the whole supply for the top step.
+3. A coupling MIM about as large as the slices (bank A MIM 19 um, slices
+   doubled to 93 um) brought the gate trough from -0.42 to -0.18 V at 1.98 V
+   and -40 C in the C-V sweep. In the whole VCO it lowered the typical band
+   0000 by 60 MHz and made the curve fall by 5 MHz/V at the top of band 0000
+   at fast NMOS and slow PMOS with low MIM, 1.62 V and -40 C, because the
+   smaller gate swing no longer reaches the top slices' inversion. It was
+   taken out again, since a falling curve can latch the loop.
+
+The smaller coupling and a ceiling on lvl3 near 1.75 V that does not bind at
+1.62 V would close it together, but such a ceiling needs an absolute voltage
+reference, which the macro does not have.
+
+7.6 Levels dragged by mid at wake-up
+------------------------------------
+
+With the new levels the wake bench read 199 ns to the frequency at code 0000
+at typical. A transient of the bias nodes showed mid falling to 0.06 V 10 ns
+after the release, when the levels drop from their precharge and kick the
+disabled banks' gates, and the taps, which shared mid's string, falling with
+it. lvl3, with the wells on it, was also charged only to 0.68 V in the
+window and then rose at 10 uA. The taps now come from their own 150 kOhm
+string, mid has its own 21 kOhm divider, and lvl3's precharge device grew
+from 4 to 24 um. The wake bench then read 40, 57 and 31 ns (tt, ss_cold,
+ff_hot) at code 0000.
+
+7.7 Ripple on lvl3
+------------------
+
+The wells put their second-harmonic current on lvl3, which rippled 30 mV
+peak-to-peak with 1 pF. Its bypass is now 2.6 pF and the ripple 17 to 21 mV
+(ends runs, last plateau).
+
+8 Drawn core
+============
+
+8.1 Finger-by-finger extraction too slow to simulate
+----------------------------------------------------
+
+Magic's extraction of the core keeps every finger as a device, 1076 of them
+against 141 in the schematic, so the startup bench ran in 96 s instead of
+18 s and the wake bench did not finish in 20 minutes at typical. Magic's own
+merging of parallel fingers multiplied the lumped junction areas (the array
+switch drains came out 12 times too large). ``layout/merge_fingers.py`` now
+merges fingers that share model, L, finger width, gate, bulk and the pair of
+source and drain nets, and sums their widths, finger counts and junction
+areas with each finger's orientation. The merged netlist has 151 devices,
+keeps all 3543 fF of wiring capacitance and matches the schematic in the
+sign-off's LVS. On it the startup bench reads the same resonance as on
+Magic's netlist within 0.1% and runs in 24 s. The wake and function benches
+run 5 to 10% slower than on the schematic.
+
+8.2 Tank wiring capacitance
+---------------------------
+
+The first drawn core puts about 567 fF of wiring on each tank node (141 fF to
+vdd, 96 fF to vss and 89 fF to the other tank node are the largest parts).
+The small-signal resonance of band 0000 falls from 2.881 to 2.569 GHz
+(-10.8%) and that of band 1111 from 2.172 to 2.047 GHz against the schematic
+(startup-style .ac runs, typical). The padding, about 280 fF differential, is
+all that the plan can give back, so the extracted core misses band 0000's
+2.70 GHz. The sign-off of the whole VCO therefore still simulates the
+schematic of the core. The layout is being reworked to shorten and lift the
+tank buses.
+
+8.3 Start-up figure on the extracted core
+-----------------------------------------
+
+The start-up measure counted a pair finger only when its drain was on a tank
+node. In Magic's netlist half of the pair's fingers have their source there,
+so the figure read -3.5 at typical. On the merged netlist every pair device
+has its drain on the tank and the figure reads 3.02 (3.40 on the schematic).

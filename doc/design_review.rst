@@ -224,3 +224,61 @@ five short ngspice runs. The faults found are listed below.
      - serious at the crossing
      - more varactor range per band rather than a larger step
      - crossings run; still open and listed
+
+4 Second round on the landed schematic
+======================================
+
+The whole VCO was read as netlists and run at its three locked corners and at
+skewed and crossed corners that the specification's ranges allow. The faults
+are listed below with the change made and the run that now covers each one.
+
+.. list-table:: Faults of the landed schematic
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - D1
+     - at 1.62 V and -40 C the tuning curve falls at the top of VTUNE (band
+       0000 by 0.3 MHz at ss_cold, by 1.8 to 2.4 MHz where the MIM is low),
+       and the bands measure took the absolute slope, so a falling step read
+       as a small KV
+     - serious
+     - every slice's well on lvl3 and slices of L 0.35 um (design notes,
+       section 7.1); the measure keeps the slope's sign
+     - row tuning_slope of the bands bench; the same row at the crossings
+   * - D2
+     - KV 122 to 127 MHz/V at slow MOS with low MIM, 1.62 V, -40 C, where
+       the compressed levels bunch the steps; KV read only on the 0.2 V grid
+     - serious
+     - levels with equal steps from 10 uA sources, taps at 4/24 to 19/24 of
+       vdd, bank A trimmed 9% and bank B 6%; KV over every 0.2 V window
+       with VTUNE in 0.1 V steps
+     - row kv at the locked corners and the crossings
+   * - D3
+     - band ends move by about 6%, not 3%: band 0000 reads 2.690 GHz at
+       fast NMOS, slow PMOS, high MIM, 1.98 V, 85 C and band 1111 2.322 GHz
+       at slow NMOS, fast PMOS, low MIM, 1.62 V, -40 C
+     - serious
+     - array unit 9.65 um, padding re-sized, band 0000 at 2.849 GHz at 1.4 V
+       and band 1111 at 2.159 GHz at 0.2 V at typical (schematic)
+     - rows coverage_low and coverage_high of the crossings configuration
+   * - D4
+     - 2.28 V across the lvl3 slices' oxide, 2.24 V at the buffer's dummy
+       output and 2.06 V from gate to bulk of the NMOS pair at 1.98 V and
+       -40 C; 0.32 V forward on the dummy output's drains at 1.62 V
+     - serious
+     - buffer on a resistor-fed digital rail with a divider-input dummy load;
+       the varactor and the pair are still over (design notes, section 7.5)
+     - device-voltage bench at the crossings; rows device_terminal and
+       junction_forward, the first still open
+   * - D5
+     - the start-up figure counts the pairs' output conductance as gain and
+       reads the loss at the small-signal resonance
+     - minor
+     - negative conductance of the pair devices found in the netlist over
+       the tank's loss read where band 1111 oscillates
+     - row startup, with a known-answer test of the deck's formula

@@ -23,12 +23,12 @@ BOLTZMANN = 1.380649e-23
 
 
 def control_block(bench):
-    """The .control section of a bench, exactly as the bench runs it."""
+    """The .control section of a bench, with $ROOT as the sign-off fills it in."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     match = re.search(r"^\.control\n.*?^\.endc\n", text, re.S | re.M)
     if not match:
         raise AssertionError(f"benches/{bench}.sp has no .control section")
-    return match.group(0)
+    return match.group(0).replace("$ROOT", str(ROOT))
 
 
 def run_deck(circuit, bench):
@@ -66,6 +66,42 @@ bcore   tankp tankn i = -0.24*v(control)*v(tankp,tankn)
 rground tankn 0 1meg
 itest   tankn tankp dc 0 ac 1
 """
+
+# A cross-coupled level-1 NMOS pair on a 2 nH, 2 pF tank, fed from 2.5 V
+# through 1 kOhm loads, with 2 kOhm across the tank and a 2 mA tail. The
+# level-1 equations give the pair's gm and gds; PAIR_LOSS is the tank's own
+# differential loss (both loads in series, and the 2 kOhm).
+PAIR = """
+.model npair nmos level=1 vto=0.5 kp=200u lambda=0.5
+.subckt macro vdd tankp tankn
+mn1     tankp tankn tail 0 npair w=100u l=1u
+mn2     tankn tankp tail 0 npair w=100u l=1u
+itail   tail 0 2m
+.ends macro
+vdd     vdd 0 2.5
+rloadp  vdd tankp 1k
+rloadn  vdd tankn 1k
+rloss   tankp tankn 2k
+lcoil   tankp tankn 2n
+ctank   tankp tankn 2p
+xvco    vdd tankp tankn macro
+ikick   tankn tankp pulse(0 100u 0 10p 10p 100p 1)
+itest   tankn tankp dc 0 ac 1
+"""
+PAIR_LOSS = 1 / 2000 + 1 / 2000
+
+
+def level1_pair(beta, current=1e-3, threshold=0.5, lambda_=0.5):
+    """gm and gds of each device of a symmetric cross-coupled pair, where VDS = VGS."""
+    low, high = 0.0, 2.0
+    for _ in range(100):
+        overdrive = (low + high) / 2
+        drain = 0.5 * beta * overdrive ** 2 * (1 + lambda_ * (threshold + overdrive))
+        low, high = (overdrive, high) if drain < current else (low, overdrive)
+    gm = beta * overdrive * (1 + lambda_ * (threshold + overdrive))
+    gds = 0.5 * beta * overdrive ** 2 * lambda_
+    return gm, gds
+
 
 # Supply and reference currents of 1 mA and 50 uA, doubled and halved when
 # every code bit is set, so each code prints its own value.
@@ -140,31 +176,83 @@ class TailTest(unittest.TestCase):
 
 
 class StartupTest(unittest.TestCase):
+    def expected(self, beta):
+        gm, gds = level1_pair(beta)
+        return gm / 2, PAIR_LOSS + gds / 2
+
     def test_known_loop_gain(self):
-        figures, _, errors = run_deck(TANK, "startup")
+        figures, _, errors = run_deck(PAIR, "startup")
         self.assertEqual(errors, [])
-        self.assertAlmostEqual(figures["gain_margin"][0], 3.0, delta=0.03)
-        self.assertAlmostEqual(figures["loss_ms"][0], 4.0, delta=0.04)
+        negative, loss = self.expected(200e-6 * 100)
+        self.assertAlmostEqual(figures["negative_ms"][0] / (negative * 1e3), 1, delta=0.005)
+        self.assertAlmostEqual(figures["loss_ms"][0] / (loss * 1e3), 1, delta=0.01)
+        self.assertAlmostEqual(figures["gain_margin"][0] / (negative / loss), 1, delta=0.01)
         resonance = 1 / (2 * math.pi * math.sqrt(2e-9 * 2e-12)) / 1e9
-        self.assertAlmostEqual(figures["resonance_ghz"][0], resonance, delta=0.01)
+        self.assertAlmostEqual(figures["oscillation_ghz"][0] / resonance, 1, delta=0.01)
+        self.assertAlmostEqual(figures["resonance_ghz"][0] / resonance, 1, delta=0.005)
 
-    def test_weaker_core_reads_lower(self):
-        figures, _, _ = run_deck(TANK.replace("-0.24*", "-0.12*"), "startup")
-        self.assertAlmostEqual(figures["gain_margin"][0], 1.5, delta=0.02)
+    def test_pair_finger_with_source_on_tank(self):
+        # Extracted layouts name source and drain by position.
+        circuit = PAIR.replace("mn2     tankn tankp tail 0", "mn2     tail tankp tankn 0")
+        figures, _, errors = run_deck(circuit, "startup")
+        self.assertEqual(errors, [])
+        negative, _ = self.expected(200e-6 * 100)
+        self.assertAlmostEqual(figures["negative_ms"][0] / (negative * 1e3), 1, delta=0.005)
 
-    def test_missing_reference_reports_error(self):
-        _, _, errors = run_deck(TANK.replace("iref    0 control 50u", "vcontrol control 0 50m"), "startup")
-        self.assertNotEqual(errors, [])
+    def test_output_conductance_counts_as_loss(self):
+        # Read as gain, the output conductance would give (gm - gds)/2 over
+        # the tank's own loss, 12% higher here.
+        figures, _, _ = run_deck(PAIR, "startup")
+        gm, gds = level1_pair(200e-6 * 100)
+        self.assertLess(figures["gain_margin"][0], 0.95 * (gm - gds) / 2 / PAIR_LOSS)
 
-    # Listed miss: the deck still prints gain_margin = -0 beside the ngspice
-    # error. The sign-off voids any run with an ngspice error, so the row
-    # fails there, but the deck itself does not withhold the figure.
-    @unittest.expectedFailure
-    def test_missing_reference_fails(self):
-        figures, _, errors = run_deck(TANK.replace("iref    0 control 50u", "vcontrol control 0 50m"),
-                                      "startup")
+    def test_loss_read_at_oscillation_frequency(self):
+        # A 1 pF capacitor switched across the tank at 1 ns pulls the
+        # oscillation 17% below the small-signal resonance, which still sees
+        # it open. A 0.25 pF and 40 Ohm branch adds a loss that grows as f^2,
+        # 0.38 mS where the tank oscillates and 0.54 mS at the resonance.
+        circuit = PAIR + """
+.model switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+vlate   late 0 pulse(0 1 1n 10p 10p 1 2)
+slate   tankp switched late 0 switch
+clate   switched tankn 1p
+rbranch tankp branch 40
+cbranch branch tankn 0.25p
+"""
+        figures, _, errors = run_deck(circuit, "startup")
+        self.assertEqual(errors, [])
+        oscillation = figures["oscillation_ghz"][0] * 1e9
+        self.assertLess(oscillation, 0.9 * figures["resonance_ghz"][0] * 1e9)
+        omega = 2 * math.pi * oscillation * 0.25e-12 * 40
+        branch = omega ** 2 / 40 / (1 + omega ** 2)
+        negative, loss = self.expected(200e-6 * 100)
+        self.assertAlmostEqual(figures["loss_ms"][0] / ((loss + branch) * 1e3), 1, delta=0.01)
+        self.assertAlmostEqual(figures["gain_margin"][0] / (negative / (loss + branch)), 1, delta=0.01)
+
+    def test_weaker_pair_reads_lower(self):
+        figures, _, errors = run_deck(PAIR.replace("w=100u", "w=50u"), "startup")
+        self.assertEqual(errors, [])
+        negative, loss = self.expected(200e-6 * 50)
+        self.assertAlmostEqual(figures["gain_margin"][0] / (negative / loss), 1, delta=0.01)
+
+    def test_no_pair_fails(self):
+        # Gates on their own drains: no device couples the two tank nodes.
+        circuit = PAIR.replace("mn1     tankp tankn tail", "mn1     tankp tankp tail").replace(
+            "mn2     tankn tankp tail", "mn2     tankn tankn tail")
+        figures, _, errors = run_deck(circuit, "startup")
         self.assertNotEqual(errors, [])
         self.assertNotIn("gain_margin", figures)
+
+    def test_missing_reference_fails(self):
+        # With no tail current the pair is off and the tank does not start, so
+        # the loss is read at the small-signal resonance and the figure fails.
+        figures, _, errors = run_deck(PAIR.replace("itail   tail 0 2m", "rtail   tail 0 1g"), "startup")
+        self.assertEqual(errors, [])
+        self.assertNotIn("oscillation_ghz", figures)
+        self.assertLess(figures["gain_margin"][0], 0.1)
+        resonance = 1 / (2 * math.pi * math.sqrt(2e-9 * 2e-12)) / 1e9
+        self.assertAlmostEqual(figures["resonance_ghz"][0] / resonance, 1, delta=0.005)
+        self.assertAlmostEqual(figures["loss_ms"][0] / (PAIR_LOSS * 1e3), 1, delta=0.02)
 
 
 class CurrentTest(unittest.TestCase):

@@ -228,66 +228,36 @@ C {lab_pin.sym} 320 1790 0 0 {name=l140 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 280 1760 0 0 {name=l141 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 320 1760 0 0 {name=l142 sig_type=std_logic lab=vdd}
 T {string header, under 5 mV drop} 345 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 660 1760 0 0 {name=Rs1 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 660 1730 0 0 {name=l143 sig_type=std_logic lab=vss_tap0_0}
-C {lab_pin.sym} 660 1790 0 0 {name=l144 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 1760 0 0 {name=l145 sig_type=std_logic lab=vss}
-T {3.5 kOhm unit, 12 in the string. 43 uA puts mid behind 10 kOhm, so the disabled banks' gates let it settle within 30 ns of wake-up} 705 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1020 1760 0 0 {name=Rs2 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1020 1730 0 0 {name=l146 sig_type=std_logic lab=vss_tap0_1}
-C {lab_pin.sym} 1020 1790 0 0 {name=l147 sig_type=std_logic lab=vss_tap0_0}
-C {lab_pin.sym} 1000 1760 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {3.5 kOhm unit, 12 in the string} 1065 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1380 1760 0 0 {name=Rs3 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1380 1730 0 0 {name=l149 sig_type=std_logic lab=tap0}
-C {lab_pin.sym} 1380 1790 0 0 {name=l150 sig_type=std_logic lab=vss_tap0_1}
-C {lab_pin.sym} 1360 1760 0 0 {name=l151 sig_type=std_logic lab=vss}
-T {3.5 kOhm unit, 12 in the string} 1425 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1740 1760 0 0 {name=Rs4 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1740 1730 0 0 {name=l152 sig_type=std_logic lab=tap0_tap1_0}
-C {lab_pin.sym} 1740 1790 0 0 {name=l153 sig_type=std_logic lab=tap0}
-C {lab_pin.sym} 1720 1760 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {3.5 kOhm unit, 12 in the string} 1785 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1760 0 0 {name=Rs5 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 1730 0 0 {name=l155 sig_type=std_logic lab=tap1}
-C {lab_pin.sym} 2100 1790 0 0 {name=l156 sig_type=std_logic lab=tap0_tap1_0}
-C {lab_pin.sym} 2080 1760 0 0 {name=l157 sig_type=std_logic lab=vss}
-T {3.5 kOhm unit, 12 in the string} 2145 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2460 1760 0 0 {name=Rs6 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2460 1730 0 0 {name=l158 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 2460 1790 0 0 {name=l159 sig_type=std_logic lab=tap1}
-C {lab_pin.sym} 2440 1760 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {3.5 kOhm unit, 12 in the string} 2505 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2820 1760 0 0 {name=Rs7 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2820 1730 0 0 {name=l161 sig_type=std_logic lab=tap2}
-C {lab_pin.sym} 2820 1790 0 0 {name=l162 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 2800 1760 0 0 {name=l163 sig_type=std_logic lab=vss}
-T {3.5 kOhm unit, 12 in the string} 2865 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 2020 0 0 {name=Rs8 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 1990 0 0 {name=l164 sig_type=std_logic lab=tap2_tap3_0}
-C {lab_pin.sym} 300 2050 0 0 {name=l165 sig_type=std_logic lab=tap2}
-C {lab_pin.sym} 280 2020 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {3.5 kOhm unit, 12 in the string} 345 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 660 2020 0 0 {name=Rs9 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 660 1990 0 0 {name=l167 sig_type=std_logic lab=tap3}
-C {lab_pin.sym} 660 2050 0 0 {name=l168 sig_type=std_logic lab=tap2_tap3_0}
-C {lab_pin.sym} 640 2020 0 0 {name=l169 sig_type=std_logic lab=vss}
-T {3.5 kOhm unit, 12 in the string} 705 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1020 2020 0 0 {name=Rs10 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1020 1990 0 0 {name=l170 sig_type=std_logic lab=tap3_vsw_0}
-C {lab_pin.sym} 1020 2050 0 0 {name=l171 sig_type=std_logic lab=tap3}
-C {lab_pin.sym} 1000 2020 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {3.5 kOhm unit, 12 in the string} 1065 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1380 2020 0 0 {name=Rs11 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1380 1990 0 0 {name=l173 sig_type=std_logic lab=tap3_vsw_1}
-C {lab_pin.sym} 1380 2050 0 0 {name=l174 sig_type=std_logic lab=tap3_vsw_0}
-C {lab_pin.sym} 1360 2020 0 0 {name=l175 sig_type=std_logic lab=vss}
-T {3.5 kOhm unit, 12 in the string} 1425 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1740 2020 0 0 {name=Rs12 W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1740 1990 0 0 {name=l176 sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 1740 2050 0 0 {name=l177 sig_type=std_logic lab=tap3_vsw_1}
-C {lab_pin.sym} 1720 2020 0 0 {name=l178 sig_type=std_logic lab=vss}
-T {3.5 kOhm unit, 12 in the string} 1785 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 660 1760 0 0 {name=Rs1 W=0.35 L=28 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 660 1730 0 0 {name=l501 sig_type=std_logic lab=tap0}
+C {lab_pin.sym} 660 1790 0 0 {name=l502 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 1760 0 0 {name=l503 sig_type=std_logic lab=vss}
+T {Tap string, 24 units. Apart from mid, so the disabled banks' gates cannot pull the levels at wake-up} 705 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1020 1760 0 0 {name=Rs2 W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1020 1730 0 0 {name=l504 sig_type=std_logic lab=tap1}
+C {lab_pin.sym} 1020 1790 0 0 {name=l505 sig_type=std_logic lab=tap0}
+C {lab_pin.sym} 1000 1760 0 0 {name=l506 sig_type=std_logic lab=vss}
+T {5 units, one level step} 1065 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1380 1760 0 0 {name=Rs3 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1380 1730 0 0 {name=l507 sig_type=std_logic lab=tapm}
+C {lab_pin.sym} 1380 1790 0 0 {name=l508 sig_type=std_logic lab=tap1}
+C {lab_pin.sym} 1360 1760 0 0 {name=l509 sig_type=std_logic lab=vss}
+T {3 units} 1425 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1740 1760 0 0 {name=Rs4 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1740 1730 0 0 {name=l510 sig_type=std_logic lab=tap2}
+C {lab_pin.sym} 1740 1790 0 0 {name=l511 sig_type=std_logic lab=tapm}
+C {lab_pin.sym} 1720 1760 0 0 {name=l512 sig_type=std_logic lab=vss}
+T {2 units} 1785 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1760 0 0 {name=Rs5 W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 1730 0 0 {name=l513 sig_type=std_logic lab=tap3}
+C {lab_pin.sym} 2100 1790 0 0 {name=l514 sig_type=std_logic lab=tap2}
+C {lab_pin.sym} 2080 1760 0 0 {name=l515 sig_type=std_logic lab=vss}
+T {5 units, one level step} 2145 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2460 1760 0 0 {name=Rs6 W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2460 1730 0 0 {name=l516 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 2460 1790 0 0 {name=l517 sig_type=std_logic lab=tap3}
+C {lab_pin.sym} 2440 1760 0 0 {name=l518 sig_type=std_logic lab=vss}
+T {5 units} 2505 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2020 0 0 {name=Cmid model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1990 0 0 {name=l179 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 2100 2050 0 0 {name=l180 sig_type=std_logic lab=vss}
@@ -343,17 +313,18 @@ C {lab_pin.sym} 2800 2280 0 0 {name=l210 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2840 2280 0 0 {name=l211 sig_type=std_logic lab=vss}
 T {clamp} 2865 2320 0 0 0.2 0.2 {}
 T {Slice levels} 240 2420 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2540 0 0 {name=Mf0 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2540 0 0 {name=Mf0 L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 2510 0 0 {name=l212 sig_type=std_logic lab=lvl0}
 C {lab_pin.sym} 320 2570 0 0 {name=l213 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 2540 0 0 {name=l214 sig_type=std_logic lab=tap0}
-C {lab_pin.sym} 320 2540 0 0 {name=l215 sig_type=std_logic lab=lvl0}
-T {replica follower, varactor threshold} 345 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 660 2540 0 0 {name=Rl0 W=0.35 L=98 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 660 2510 0 0 {name=l216 sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 660 2570 0 0 {name=l217 sig_type=std_logic lab=lvl0}
-C {lab_pin.sym} 640 2540 0 0 {name=l218 sig_type=std_logic lab=vss}
-T {100 kOhm pull-up, clamps at vdd} 705 2580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 2540 0 0 {name=l215 sig_type=std_logic lab=lvl3}
+T {replica of a slice, well on lvl3 as theirs} 345 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 2540 0 0 {name=Ms0 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 2510 0 0 {name=l301 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 2570 0 0 {name=l302 sig_type=std_logic lab=lvl0}
+C {lab_pin.sym} 640 2540 0 0 {name=l303 sig_type=std_logic lab=plev}
+C {lab_pin.sym} 680 2540 0 0 {name=l304 sig_type=std_logic lab=vdd}
+T {10 uA source, equal in every level so the steps stay equal} 705 2580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 2540 0 0 {name=Mlp0 L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 2510 0 0 {name=l219 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1040 2570 0 0 {name=l220 sig_type=std_logic lab=lvl0}
@@ -370,17 +341,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 2540 0 0 {name=Cl0 model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 1740 2510 0 0 {name=l227 sig_type=std_logic lab=lvl0}
 C {lab_pin.sym} 1740 2570 0 0 {name=l228 sig_type=std_logic lab=vss}
 T {1 pF second-harmonic bypass} 1785 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 2540 0 0 {name=Mf1 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 2540 0 0 {name=Mf1 L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 2510 0 0 {name=l229 sig_type=std_logic lab=lvl1}
 C {lab_pin.sym} 2120 2570 0 0 {name=l230 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 2540 0 0 {name=l231 sig_type=std_logic lab=tap1}
-C {lab_pin.sym} 2120 2540 0 0 {name=l232 sig_type=std_logic lab=lvl1}
-T {replica follower, varactor threshold} 2145 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2460 2540 0 0 {name=Rl1 W=0.35 L=98 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2460 2510 0 0 {name=l233 sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 2460 2570 0 0 {name=l234 sig_type=std_logic lab=lvl1}
-C {lab_pin.sym} 2440 2540 0 0 {name=l235 sig_type=std_logic lab=vss}
-T {100 kOhm pull-up, clamps at vdd} 2505 2580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 2540 0 0 {name=l232 sig_type=std_logic lab=lvl3}
+T {replica of a slice, well on lvl3 as theirs} 2145 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 2540 0 0 {name=Ms1 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 2510 0 0 {name=l305 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2480 2570 0 0 {name=l306 sig_type=std_logic lab=lvl1}
+C {lab_pin.sym} 2440 2540 0 0 {name=l307 sig_type=std_logic lab=plev}
+C {lab_pin.sym} 2480 2540 0 0 {name=l308 sig_type=std_logic lab=vdd}
+T {10 uA source, equal in every level so the steps stay equal} 2505 2580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2820 2540 0 0 {name=Mlp1 L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2840 2510 0 0 {name=l236 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2840 2570 0 0 {name=l237 sig_type=std_logic lab=lvl1}
@@ -397,17 +369,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 660 2800 0 0 {name=Cl1 model=cap_mim_m3_1 W=22
 C {lab_pin.sym} 660 2770 0 0 {name=l244 sig_type=std_logic lab=lvl1}
 C {lab_pin.sym} 660 2830 0 0 {name=l245 sig_type=std_logic lab=vss}
 T {1 pF second-harmonic bypass} 705 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 2800 0 0 {name=Mf2 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 2800 0 0 {name=Mf2 L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1040 2770 0 0 {name=l246 sig_type=std_logic lab=lvl2}
 C {lab_pin.sym} 1040 2830 0 0 {name=l247 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 2800 0 0 {name=l248 sig_type=std_logic lab=tap2}
-C {lab_pin.sym} 1040 2800 0 0 {name=l249 sig_type=std_logic lab=lvl2}
-T {replica follower, varactor threshold} 1065 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1380 2800 0 0 {name=Rl2 W=0.35 L=98 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1380 2770 0 0 {name=l250 sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 1380 2830 0 0 {name=l251 sig_type=std_logic lab=lvl2}
-C {lab_pin.sym} 1360 2800 0 0 {name=l252 sig_type=std_logic lab=vss}
-T {100 kOhm pull-up, clamps at vdd} 1425 2840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 2800 0 0 {name=l249 sig_type=std_logic lab=lvl3}
+T {replica of a slice, well on lvl3 as theirs} 1065 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 2800 0 0 {name=Ms2 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 2770 0 0 {name=l309 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1400 2830 0 0 {name=l310 sig_type=std_logic lab=lvl2}
+C {lab_pin.sym} 1360 2800 0 0 {name=l311 sig_type=std_logic lab=plev}
+C {lab_pin.sym} 1400 2800 0 0 {name=l312 sig_type=std_logic lab=vdd}
+T {10 uA source, equal in every level so the steps stay equal} 1425 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1740 2800 0 0 {name=Mlp2 L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 2770 0 0 {name=l253 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1760 2830 0 0 {name=l254 sig_type=std_logic lab=lvl2}
@@ -424,18 +397,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 2800 0 0 {name=Cl2 model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 2460 2770 0 0 {name=l261 sig_type=std_logic lab=lvl2}
 C {lab_pin.sym} 2460 2830 0 0 {name=l262 sig_type=std_logic lab=vss}
 T {1 pF second-harmonic bypass} 2505 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 2800 0 0 {name=Mf3 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 2800 0 0 {name=Mf3 L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2840 2770 0 0 {name=l263 sig_type=std_logic lab=lvl3}
 C {lab_pin.sym} 2840 2830 0 0 {name=l264 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2800 2800 0 0 {name=l265 sig_type=std_logic lab=tap3}
 C {lab_pin.sym} 2840 2800 0 0 {name=l266 sig_type=std_logic lab=lvl3}
-T {replica follower, varactor threshold} 2865 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 3060 0 0 {name=Rl3 W=0.35 L=98 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 3030 0 0 {name=l267 sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 300 3090 0 0 {name=l268 sig_type=std_logic lab=lvl3}
-C {lab_pin.sym} 280 3060 0 0 {name=l269 sig_type=std_logic lab=vss}
-T {100 kOhm pull-up, clamps at vdd} 345 3100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 660 3060 0 0 {name=Mlp3 L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {replica of a slice, well on lvl3 as theirs} 2865 2840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3060 0 0 {name=Ms3 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 3030 0 0 {name=l313 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 3090 0 0 {name=l314 sig_type=std_logic lab=lvl3}
+C {lab_pin.sym} 280 3060 0 0 {name=l315 sig_type=std_logic lab=plev}
+C {lab_pin.sym} 320 3060 0 0 {name=l316 sig_type=std_logic lab=vdd}
+T {10 uA source, equal in every level so the steps stay equal} 345 3100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 3060 0 0 {name=Mlp3 L=0.25 W=24 nf=4 ad=3.48 as=4.35 pd=27.16 ps=33.95 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 3030 0 0 {name=l270 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 3090 0 0 {name=l271 sig_type=std_logic lab=lvl3}
 C {lab_pin.sym} 640 3060 0 0 {name=l272 sig_type=std_logic lab=win_n}
@@ -447,7 +421,29 @@ C {lab_pin.sym} 1040 3090 0 0 {name=l275 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 3060 0 0 {name=l276 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1040 3060 0 0 {name=l277 sig_type=std_logic lab=vss}
 T {clamp} 1065 3100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 3060 0 0 {name=Cl3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 3060 0 0 {name=Cl3 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1380 3030 0 0 {name=l278 sig_type=std_logic lab=lvl3}
 C {lab_pin.sym} 1380 3090 0 0 {name=l279 sig_type=std_logic lab=vss}
-T {1 pF second-harmonic bypass} 1425 3100 0 0 0.2 0.2 {}
+T {2.6 pF, the wells of every slice ride on lvl3} 1425 3100 0 0 0.2 0.2 {}
+T {Level current reference} 240 3200 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3320 0 0 {name=Mlr L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 3290 0 0 {name=l401 sig_type=std_logic lab=plev}
+C {lab_pin.sym} 320 3350 0 0 {name=l402 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 3320 0 0 {name=l403 sig_type=std_logic lab=ndiode}
+C {lab_pin.sym} 320 3320 0 0 {name=l404 sig_type=std_logic lab=vss}
+T {1/5 of Md, 10 uA} 345 3360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 3320 0 0 {name=Mlpd L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 3290 0 0 {name=l405 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 3350 0 0 {name=l406 sig_type=std_logic lab=plev}
+C {lab_pin.sym} 640 3320 0 0 {name=l407 sig_type=std_logic lab=plev}
+C {lab_pin.sym} 680 3320 0 0 {name=l408 sig_type=std_logic lab=vdd}
+T {diode of the level sources} 705 3360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 2020 0 0 {name=Rm1 W=1.41 L=84 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 1990 0 0 {name=l601 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 300 2050 0 0 {name=l602 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 2020 0 0 {name=l603 sig_type=std_logic lab=vss}
+T {mid divider, 21 kOhm a side puts mid behind 10 kOhm} 345 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 660 2020 0 0 {name=Rm2 W=1.41 L=84 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 660 1990 0 0 {name=l604 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 660 2050 0 0 {name=l605 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 640 2020 0 0 {name=l606 sig_type=std_logic lab=vss}

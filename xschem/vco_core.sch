@@ -61,22 +61,10 @@ C {lab_pin.sym} 100 840 0 0 {name=l27 lab=off0}
 C {lab_pin.sym} 100 860 0 0 {name=l28 lab=off1}
 C {lab_pin.sym} 100 880 0 0 {name=l29 lab=off2}
 C {lab_pin.sym} 100 900 0 0 {name=l30 lab=off3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CPAD1 model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CPAD1 model=cap_mim_m3_1 W=7.72 L=7.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l31 lab=tankp}
 C {lab_pin.sym} 600 30 0 0 {name=l32 lab=tankn}
 T {Fixed padding for band 0000, drawn as two caps in opposite directions for symmetry} 660 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CPAD2 model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CPAD2 model=cap_mim_m3_1 W=7.72 L=7.72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l33 lab=tankn}
 C {lab_pin.sym} 800 30 0 0 {name=l34 lab=tankp}
-C {capa.sym} 600 300 0 0 {name=CWP value=20f m=1}
-C {lab_pin.sym} 600 270 0 0 {name=l35 lab=tankp}
-C {lab_pin.sym} 600 330 0 0 {name=l36 lab=vss}
-T {wire estimate} 640 280 0 0 0.25 0.25 {}
-C {capa.sym} 800 300 0 0 {name=CWN value=20f m=1}
-C {lab_pin.sym} 800 270 0 0 {name=l37 lab=tankn}
-C {lab_pin.sym} 800 330 0 0 {name=l38 lab=vss}
-T {wire estimate} 840 280 0 0 0.25 0.25 {}
-C {capa.sym} 1000 300 0 0 {name=CWB value=50f m=1}
-C {lab_pin.sym} 1000 270 0 0 {name=l39 lab=vbn}
-C {lab_pin.sym} 1000 330 0 0 {name=l40 lab=vss}
-T {wire estimate} 1040 280 0 0 0.25 0.25 {}

@@ -15,7 +15,7 @@ SOURCES   = $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM    = xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists test unit signoff crossings clean
+.PHONY: all netlists layout extracted test unit signoff crossings clean
 
 all: netlists
 
@@ -27,6 +27,39 @@ $(NETLISTS)/%.spice: xschem/%.sch $(SOURCES)
 	@test -s $@
 
 # ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+# Magic reports a script error and still exits 0, so the GDS is removed
+# first and its absence fails the target.
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT    = $(BUILD)/layout
+
+layout: $(LAYOUT)/vco_core.gds
+
+$(LAYOUT)/vco_core.gds: layout/vco_core.tcl $(NETLISTS)/vco_core.spice
+	@mkdir -p $(LAYOUT)
+	@rm -f $@
+	LAYOUT_OUT=$(LAYOUT) NETLIST=$(NETLISTS)/vco_core.spice \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl > $(LAYOUT)/magic.log 2>&1
+	@test -s $@ || { grep -i error $(LAYOUT)/magic.log; exit 1; }
+
+# Magic's flat extraction with parallel fingers merged, which the sign-off
+# of the core simulates in place of the finger-by-finger netlist. signoff
+# extract refuses to run while the configuration names a merged netlist that
+# is missing or stale, so it runs on a copy without that key.
+EXTRACTED = $(BUILD)/extracted
+
+extracted: $(EXTRACTED)/vco_core_merged.spice
+
+$(EXTRACTED)/vco_core_merged.spice: $(LAYOUT)/vco_core.gds $(NETLISTS)/vco_core.spice \
+                                    signoff/vco_core.toml layout/merge_fingers.py
+	@mkdir -p $(EXTRACTED)
+	@rm -f $(EXTRACTED)/vco_core.spice $@
+	sed '/^extracted *=/d' signoff/vco_core.toml > $(EXTRACTED)/vco_core_magic.toml
+	signoff extract --out $(BUILD)/signoff/vco_core_magic.extract $(EXTRACTED)/vco_core_magic.toml vco_core
+	python3 layout/merge_fingers.py $(EXTRACTED)/vco_core.spice $@
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 test: unit signoff
@@ -34,13 +67,23 @@ test: unit signoff
 unit:
 	python3 -m unittest discover -s tests -v
 
-signoff: netlists
-	signoff run signoff/vco.toml
+# The three configurations run side by side, each into its own log, and the
+# logs are printed whole at the end so that their verdict lines stay apart.
+LOGS = $(BUILD)/logs
 
-# Band plan at slow MOS with low MIM and fast MOS with high MIM, outside CI.
-# About 40 minutes on two cores; the result is recorded in the design notes.
+signoff: netlists layout extracted
+	@mkdir -p $(LOGS)
+	@signoff run signoff/vco_core.toml > $(LOGS)/vco_core.log 2>&1 & core=$$!; \
+	signoff run signoff/crossings.toml > $(LOGS)/crossings.log 2>&1 & crossings=$$!; \
+	signoff run signoff/vco.toml > $(LOGS)/vco.log 2>&1; vco=$$?; \
+	wait $$core; core=$$?; wait $$crossings; crossings=$$?; \
+	cat $(LOGS)/vco_core.log $(LOGS)/crossings.log $(LOGS)/vco.log; \
+	echo "exit codes: vco_core $$core, crossings $$crossings, vco $$vco"; \
+	test $$core -eq 0 && test $$crossings -eq 0 && test $$vco -eq 0
+
+# Band ends and device voltages at the process crossings alone
 crossings: netlists
-	signoff run characterize/crossings.toml
+	signoff run signoff/crossings.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -1,6 +1,6 @@
 * bands: frequency, KV and amplitude of all 16 bands over VTUNE
 * ---------------------------------------------------------------------------
-* bands.sp  Sixteen bands, VTUNE stepped 0.2 to 1.4 V
+* bands.sp  Sixteen bands, VTUNE stepped 1.4 down to 0.2 V
 * ---------------------------------------------------------------------------
 
 .include spice/vco_coil.spice
@@ -8,9 +8,13 @@
 .include benches/fixture.spice
 
 .param bit0=0 bit1=0 bit2=0 bit3=0
-.param noise_density = 5.5e-22
-.param noise_step    = 100p
-.param noise_sigma   = {sqrt(noise_density/(2*noise_step))}
+
+* The tank is started by a current kick, not by the noise source. The
+* noise source's breakpoints every 100 ps cost a third of the time points,
+* and the start-up itself is not measured here.
+.param noise_step  = 1u
+.param noise_sigma = 0
+ikick   tankp tankn pwl(0 0  0.2n 0  0.22n 3m  0.6n 3m  0.62n 0)
 
 * ---------------------------------------------------------------------------
 * Stimulus
@@ -21,21 +25,32 @@ vcode2  code_in2 0 {vdd*(1-bit2)}
 vcode3  code_in3 0 {vdd*(1-bit3)}
 vpd     pd_in    0 {vdd}
 
-* The first plateau is long enough for the bias and the oscillation to start.
-* Each later plateau is 26 ns, so the varactor gates settle over three time
-* constants before the last 10 ns are measured.
+* VTUNE falls in 0.1 V steps, and the post reads the last 11 ns of each
+* plateau. A plateau does not settle fully, because the varactor gates follow
+* VTUNE with about 10 ns through the 1 kOhm source, and each step also pushes
+* the slice levels, which recover more slowly. The readings therefore lag the
+* static tuning curve by a few tens of mV. Stepping down puts that lag on the
+* safe side: the 1.4 V end is read after the start-up, the 0.2 V end reads
+* high, and the top 0.1 V step reads flatter than it is.
 vtune   vtune_source 0 pwl(
-+   0n 0.2   40n 0.2
-+   41n 0.4  66n 0.4
-+   67n 0.6  92n 0.6
-+   93n 0.8  118n 0.8
-+   119n 1.0 144n 1.0
-+   145n 1.2 170n 1.2
-+   171n 1.4 196n 1.4)
++       0n 1.4     40n 1.4
++    40.5n 1.3     56n 1.3
++    56.5n 1.2     72n 1.2
++    72.5n 1.1     88n 1.1
++    88.5n 1.0    104n 1.0
++   104.5n 0.9    120n 0.9
++   120.5n 0.8    136n 0.8
++   136.5n 0.7    152n 0.7
++   152.5n 0.6    168n 0.6
++   168.5n 0.5    184n 0.5
++   184.5n 0.4    200n 0.4
++   200.5n 0.3    216n 0.3
++   216.5n 0.2    232n 0.2)
 
 .save v(tankp) v(tankn) v(vtune_source)
 +     v(xvco.lvl0) v(xvco.lvl1) v(xvco.lvl2) v(xvco.lvl3)
-* Trapezoidal integration reads the tank about 0.1% slow at a 7 ps step.
+* Trapezoidal integration reads the tank about 0.11% slow at a 7 ps step,
+* and 0.03% slow at 3.5 ps.
 .option method=trap maxord=2 reltol=1e-3 klu
 
 .control
@@ -52,7 +67,7 @@ while code < 16
   let bit = code % 2
   alterparam bit0 = $&bit
   reset
-  tran 5p 196n 0 7p
+  tran 5p 232n 0 7p
   if code < 10
     set file = bands_code0{$&code}.dat
   else
@@ -60,11 +75,11 @@ while code < 16
   end
   wrdata $file v(tankp) v(tankn) v(vtune_source)
 
-  * Second-harmonic ripple on the slice levels, each printed
-  meas tran ripple0 pp v(xvco.lvl0) from=176n to=196n
-  meas tran ripple1 pp v(xvco.lvl1) from=176n to=196n
-  meas tran ripple2 pp v(xvco.lvl2) from=176n to=196n
-  meas tran ripple3 pp v(xvco.lvl3) from=176n to=196n
+  * Second-harmonic ripple on the slice levels at 1.4 V, each printed
+  meas tran ripple0 pp v(xvco.lvl0) from=30n to=40n
+  meas tran ripple1 pp v(xvco.lvl1) from=30n to=40n
+  meas tran ripple2 pp v(xvco.lvl2) from=30n to=40n
+  meas tran ripple3 pp v(xvco.lvl3) from=30n to=40n
   let ripple = 1e3*ripple0
   echo "level_ripple_mv = $&ripple"
   let ripple = 1e3*ripple1

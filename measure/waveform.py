@@ -124,11 +124,18 @@ def segments(wave, names, tolerance, min_duration=MIN_SEGMENT):
     return [Segment(begin, end, dict(zip(names, levels))) for begin, end, levels in merged]
 
 
-def window(wave, segment, settle_fraction=0.6, settle_time=None):
+def window(wave, segment, settle_fraction=0.6, settle_time=None, span=None):
+    """Samples of a segment after its settling time, or its last span seconds when span is given."""
     time = wave.time
     first = time[segment.start]
     last = time[segment.stop - 1]
-    skip = settle_fraction * (last - first) if settle_time is None else settle_time
+    if span is not None:
+        skip = last - first - span
+        if skip < 0:
+            raise MeasureError(f"{wave.path.name}: segment at {first * 1e9:.1f} ns lasts "
+                               f"{(last - first) * 1e9:.1f} ns, shorter than the {span * 1e9:.1f} ns window")
+    else:
+        skip = settle_fraction * (last - first) if settle_time is None else settle_time
     if skip >= last - first:
         raise MeasureError(f"{wave.path.name}: settling time {skip * 1e9:.1f} ns covers the "
                            f"whole {(last - first) * 1e9:.1f} ns segment at {first * 1e9:.1f} ns")
@@ -265,12 +272,12 @@ class Plateau:
     amplitude: float
 
 
-def tune_plateaus(path, tolerance, settle_fraction=0.6, settle_time=None):
+def tune_plateaus(path, tolerance, settle_fraction=0.6, settle_time=None, span=None):
     wave = read_wrdata(path, ("tankp", "tankn", "vtune_source"))
     found = []
     for segment in segments(wave, ["vtune_source"], tolerance):
         vtune = segment.levels["vtune_source"]
-        trace = differential(wave, *window(wave, segment, settle_fraction, settle_time))
+        trace = differential(wave, *window(wave, segment, settle_fraction, settle_time, span))
         label = f"{wave.path.name} at VTUNE {vtune:.3f} V"
         found.append(Plateau(vtune, frequency(trace, label), amplitude(trace)))
     return sorted(found, key=lambda plateau: plateau.vtune)

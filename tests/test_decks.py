@@ -255,6 +255,14 @@ cbranch branch tankn 0.25p
         self.assertAlmostEqual(figures["loss_ms"][0] / (PAIR_LOSS * 1e3), 1, delta=0.02)
 
 
+    # Listed miss, kept from the first deck: with the reference missing the
+    # deck prints a failing figure instead of withholding it.
+    @unittest.expectedFailure
+    def test_missing_reference_withholds_figure(self):
+        figures, _, errors = run_deck(PAIR.replace("itail   tail 0 2m", "rtail   tail 0 1g"), "startup")
+        self.assertNotEqual(errors, [])
+        self.assertNotIn("gain_margin", figures)
+
 class CurrentTest(unittest.TestCase):
     def test_supply_plus_reference(self):
         figures, _, errors = run_deck(CURRENTS, "current")

@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # test_measure.py  Tests of the bench measurement scripts
 # ---------------------------------------------------------------------------
+import contextlib
+import io
 import math
 import os
 import random
@@ -13,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import post_bands, post_function, post_midstep, post_noise, post_wake
+from measure import post_bands, post_ends, post_function, post_midstep, post_noise, post_wake
 from measure.leeson import phase_noise_dbc
 from measure.waveform import (MeasureError, Plateau, Trace, amplitude, crossings, differential,
                               frequency, read_wrdata, segments, tune_plateaus, window)
@@ -205,17 +207,31 @@ def band_plan(code, vtune):
     return 2.72e9 - code * 27e6 + 100e6 * (vtune - 0.8)
 
 
-def band_table(change=None):
-    table = [[Plateau(vtune, band_plan(code, vtune), 0.8) for vtune in LEVELS] for code in range(16)]
+def band_table(change=None, codes=range(16)):
+    table = {code: [Plateau(vtune, band_plan(code, vtune), 0.8) for vtune in LEVELS] for code in codes}
     for code, index, field, value in change or []:
         setattr(table[code][index], field, value)
     return table
 
 
+def shift(table, code, start, amount, stop=None):
+    """Moves the frequency of a band's plateaus from index start on, up to index stop."""
+    for plateau in table[code][start:stop]:
+        plateau.frequency += amount
+
+
+def bands_of(table):
+    return {code: post_bands.make_band(code, plateaus) for code, plateaus in table.items()}
+
+
+def band_figures(table):
+    return dict(post_bands.band_figures(bands_of(table)))
+
+
 class BandsTest(Folder):
 
     def figures(self, change):
-        return dict(post_bands.band_figures(band_table(change)))
+        return band_figures(band_table(change))
 
     def test_files_to_figures(self):
         for code in range(16):
@@ -224,7 +240,7 @@ class BandsTest(Folder):
                 rate = band_plan(code, vtune)
                 if code == 9:
                     rate -= 100e6
-                if code == 4 and vtune > 0.9:
+                if code == 4 and vtune > 0.95:
                     rate += 5e6
                 swing = 0.55 if (code, vtune) == (11, 0.6) else 0.8
                 plateaus.append((vtune, rate, swing))
@@ -238,11 +254,16 @@ class BandsTest(Folder):
         self.assertAlmostEqual(figures["f_low_ghz"], 2.255, delta=5e-4)
         self.assertAlmostEqual(figures["f_high_ghz"], 2.780, delta=5e-4)
         self.assertAlmostEqual(figures["overlap_min_mhz"], -7.0, delta=1.0)
-        self.assertAlmostEqual(figures["kv_max_mhz_per_v"], 125.0, delta=3.0)
+        self.assertAlmostEqual(figures["kv_max_mhz_per_v"], 125.0, delta=4.0)
         self.assertAlmostEqual(figures["amplitude_min_v"], 0.55, delta=0.003)
+        self.assertAlmostEqual(figures["slope_min_mhz_per_v"], 100.0, delta=8.0)
         self.assertAlmostEqual(figures["band_09_fmin_ghz"], 2.317, delta=5e-4)
         self.assertAlmostEqual(figures["band_09_fmax_ghz"], 2.437, delta=5e-4)
-        self.assertEqual(len(figures), 5 + 32)
+        self.assertAlmostEqual(figures["band_04_kv_mhz_per_v"], 125.0, delta=4.0)
+        self.assertAlmostEqual(figures["band_04_slope_mean_mhz_per_v"], 106.25, delta=1.5)
+        self.assertAlmostEqual(figures["band_04_slope_ratio"], 125 / 106.25, delta=0.05)
+        self.assertAlmostEqual(figures["band_06_slope_ratio"], 1.0, delta=0.05)
+        self.assertEqual(len(figures), 6 + 16 * 6)
 
     def test_lowest_frequency_in_both_orders(self):
         for first, second in ((2.0e9, 2.1e9), (2.1e9, 2.0e9)):
@@ -259,31 +280,92 @@ class BandsTest(Folder):
         self.assertAlmostEqual(self.figures([])["overlap_min_mhz"], 93.0)
         for first, second in ((120e6, 110e6), (110e6, 120e6)):
             table = band_table()
-            for code, shift in ((5, first), (11, second)):
-                for plateau in table[code]:
-                    plateau.frequency -= shift
-            figures = dict(post_bands.band_figures(table))
-            self.assertAlmostEqual(figures["overlap_min_mhz"], -27.0)
+            shift(table, 5, 0, -first)
+            shift(table, 11, 0, -second)
+            self.assertAlmostEqual(band_figures(table)["overlap_min_mhz"], -27.0)
 
     def test_kv_in_both_orders(self):
-        self.assertAlmostEqual(self.figures([])["kv_max_mhz_per_v"], 100.0)
+        figures = self.figures([])
+        self.assertAlmostEqual(figures["kv_max_mhz_per_v"], 100.0)
+        self.assertAlmostEqual(figures["slope_min_mhz_per_v"], 100.0)
         for first, second in ((10e6, 6e6), (6e6, 10e6)):
             table = band_table()
-            for code, start, rise in ((1, 2, first), (14, 6, second)):
-                for plateau in table[code][start:]:
-                    plateau.frequency += rise
-            figures = dict(post_bands.band_figures(table))
+            shift(table, 1, 2, first)
+            shift(table, 14, 6, second)
+            figures = band_figures(table)
             self.assertAlmostEqual(figures["kv_max_mhz_per_v"], 150.0)
+            self.assertAlmostEqual(figures["band_01_kv_mhz_per_v"], 100 + first / 0.2e6)
+            self.assertAlmostEqual(figures["band_14_kv_mhz_per_v"], 100 + second / 0.2e6)
 
-    def test_kv_sign_and_vtune_order(self):
+    def test_kv_on_odd_window(self):
+        # 0.3 V down and 0.5 V up by 3 MHz: only the window from 0.3 to 0.5 V
+        # steepens, to 130 MHz/V, and the grid from 0.2 V misses it.
+        table = band_table()
+        shift(table, 5, 1, -3e6, 2)
+        shift(table, 5, 3, 3e6, 4)
+        figures = band_figures(table)
+        self.assertAlmostEqual(figures["kv_max_mhz_per_v"], 130.0)
+        self.assertAlmostEqual(figures["band_05_kv_mhz_per_v"], 130.0)
+        self.assertAlmostEqual(figures["band_05_slope_min_mhz_per_v"], 70.0)
+        self.assertAlmostEqual(figures["band_05_slope_mean_mhz_per_v"], 96.25)
+        self.assertAlmostEqual(figures["band_05_slope_ratio"], 130 / 96.25)
+
+    def test_falling_step_in_both_orders(self):
+        # A fall of 15 MHz from 1.3 to 1.4 V and one of 10 MHz from 0.5 to 0.6 V
+        for first, second in ((15e6, 10e6), (10e6, 15e6)):
+            table = band_table()
+            shift(table, 3, 12, -10e6 - first)
+            shift(table, 12, 4, -10e6 - second)
+            figures = band_figures(table)
+            self.assertAlmostEqual(figures["slope_min_mhz_per_v"], -150.0)
+            self.assertAlmostEqual(figures["band_03_slope_min_mhz_per_v"], -first / 0.1e6)
+            self.assertAlmostEqual(figures["band_12_slope_min_mhz_per_v"], -second / 0.1e6)
+            self.assertAlmostEqual(figures["kv_max_mhz_per_v"], 100.0)
+            self.assertAlmostEqual(figures["band_03_kv_mhz_per_v"], 100.0)
+
+    def test_falling_band_in_file_order(self):
         table = band_table()
         table[7] = [Plateau(vtune, 2.5e9 - 150e6 * (vtune - 0.8), 0.8) for vtune in reversed(LEVELS)]
-        self.assertAlmostEqual(dict(post_bands.band_figures(table))["kv_max_mhz_per_v"], 150.0)
+        errors = io.StringIO()
+        with contextlib.redirect_stderr(errors):
+            figures = band_figures(table)
+        self.assertIn("band 0111: mean slope over 0.5 to 1.3 V is not positive", errors.getvalue())
+        self.assertAlmostEqual(figures["kv_max_mhz_per_v"], 100.0)
+        self.assertAlmostEqual(figures["band_07_kv_mhz_per_v"], -150.0)
+        self.assertAlmostEqual(figures["slope_min_mhz_per_v"], -150.0)
+        self.assertAlmostEqual(figures["band_07_slope_mean_mhz_per_v"], -150.0)
+        self.assertNotIn("band_07_slope_ratio", figures)
 
     def test_amplitude_in_both_orders(self):
         for first, second in ((0.5, 0.6), (0.6, 0.5)):
             figures = self.figures([(2, 2, "amplitude", first), (9, 5, "amplitude", second)])
             self.assertAlmostEqual(figures["amplitude_min_v"], 0.5)
+
+    def test_reads_end_of_each_plateau(self):
+        # Each plateau runs 40 MHz off for its first 20 ns and on plan for its
+        # last 12 ns, so only a window at the plateau's end reads the plan.
+        length, late = 32e-9, 20e-9
+        plan = [(vtune, band_plan(3, vtune)) for vtune in reversed(LEVELS)]
+
+        def state(t, phase):
+            j = min(int(t // length), len(plan) - 1)
+            vtune, rate = plan[j]
+            if t - j * length < late:
+                rate += 40e6
+            return rate, 0.8, {"vtune_source": vtune, "code3": 0.0}
+        path = self.folder / "late.dat"
+        write_tank(path, len(plan) * length, state, ["vtune_source", "code3"])
+
+        found = tune_plateaus(path, 0.005, span=11e-9)
+        self.assertEqual(len(found), 13)
+        for plateau in found:
+            self.assertAlmostEqual(plateau.frequency / band_plan(3, plateau.vtune), 1, delta=2e-4)
+
+    def test_short_plateau_fails(self):
+        path = self.folder / "short.dat"
+        write_plateaus(path, [(0.2, 2.4e9, 0.8), (0.3, 2.41e9, 0.8)], length=9e-9)
+        with self.assertRaisesRegex(MeasureError, "shorter than the 11.0 ns window"):
+            tune_plateaus(path, 0.005, span=11e-9)
 
     def test_missing_band_fails(self):
         self.assertFails("post_bands.py", "bands_code00.dat: file missing")
@@ -293,6 +375,71 @@ class BandsTest(Folder):
         write_plateaus(path, [(vtune, band_plan(0, vtune), 0.8) for vtune in LEVELS[:-1]])
         with self.assertRaisesRegex(MeasureError, "no plateau at 1.400 V"):
             post_bands.measure(self.folder)
+
+    def test_stray_plateau_fails(self):
+        levels = [0.25 if vtune == 0.3 else vtune for vtune in LEVELS]
+        write_plateaus(self.folder / "bands_code00.dat", [(vtune, band_plan(0, vtune), 0.8)
+                                                          for vtune in levels])
+        with self.assertRaisesRegex(MeasureError, "unexpected plateau at 0.250 V"):
+            post_bands.measure(self.folder)
+
+    def test_garbled_band_fails(self):
+        for code in range(16):
+            write_plateaus(self.folder / post_bands.band_file(code),
+                           [(vtune, band_plan(code, vtune), 0.8) for vtune in LEVELS])
+        path = self.folder / post_bands.band_file(13)
+        lines = path.read_text().splitlines()[:-300] + ["simulation interrupted"]
+        path.write_text("\n".join(lines) + "\n")
+        self.assertFails("post_bands.py", "bands_code13.dat line [0-9]+: 2 fields, 5 expected")
+
+    def test_search_window_needed(self):
+        table = {code: [plateau for plateau in plateaus if round(plateau.vtune * 10) % 2 == 0]
+                 for code, plateaus in band_table().items()}
+        with self.assertRaisesRegex(MeasureError, "band 0000: no plateau at 0.500 V"):
+            band_figures(table)
+
+    def test_window_needs_two_plateaus(self):
+        table = band_table()
+        table[2] = table[2][:2]
+        with self.assertRaisesRegex(MeasureError, "band 0010: no two plateaus 0.2 V apart"):
+            band_figures(table)
+
+
+class EndsTest(Folder):
+
+    def write(self, codes=post_ends.CODES):
+        for code in codes:
+            plateaus = []
+            for vtune in LEVELS:
+                rate = band_plan(code, vtune)
+                if code == 8:
+                    rate += 12e6
+                if code == 0 and vtune > 1.25:
+                    rate -= 16e6
+                swing = 1.3 if (code, vtune) == (15, 0.9) else 0.8
+                plateaus.append((vtune, rate, swing))
+            write_plateaus(self.folder / post_bands.band_file(code, "ends"), plateaus)
+
+    def test_files_to_figures(self):
+        self.write()
+        result = run_script("post_ends.py", self.folder)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = figures_of(result.stdout)
+        self.assertAlmostEqual(figures["f_low_ghz"], 2.255, delta=5e-4)
+        self.assertAlmostEqual(figures["f_high_ghz"], 2.764, delta=5e-4)
+        self.assertAlmostEqual(figures["midstep_overlap_mhz"], 105.0, delta=1.0)
+        self.assertAlmostEqual(figures["kv_max_mhz_per_v"], 100.0, delta=4.0)
+        self.assertAlmostEqual(figures["slope_min_mhz_per_v"], -60.0, delta=8.0)
+        self.assertAlmostEqual(figures["band_00_slope_min_mhz_per_v"], -60.0, delta=8.0)
+        self.assertAlmostEqual(figures["amplitude_min_v"], 0.8, delta=0.003)
+        self.assertAlmostEqual(figures["amplitude_max_v"], 1.3, delta=0.004)
+        self.assertAlmostEqual(figures["band_15_fmin_ghz"], 2.255, delta=5e-4)
+        self.assertEqual(len(figures), 7 + 4 * 6)
+        self.assertNotIn("band_01_fmin_ghz", figures)
+
+    def test_missing_band_fails(self):
+        self.write((0, 7, 15))
+        self.assertFails("post_ends.py", "ends_code08.dat: file missing")
 
 
 # ---------------------------------------------------------------------------

@@ -113,6 +113,19 @@ A single nfet_01v8 of more than 100 um at L 0.15 um has no model bin,
 whatever its finger count. Large switches and their test loads are repeated
 instances of 70 um or less.
 
+2.9 Buffer overshoot past the rails
+-----------------------------------
+
+At 1.98 V and -40 C the buffer's last stage and its unloaded dummy output
+swung up to 0.25 V past the rails (2.24 V across a device), and at 1.62 V the
+dummy output's drains were forward-biased by 0.32 V. A CMOS output overshoots
+its rail whenever its input moves, so the later stages now run on a digital
+rail about 0.2 V below vdd, fed through 145 Ohm of res_generic_po and a
+pd-switched header, with 1 pF of decoupling. The dummy output is loaded with a
+copy of the divider's clock input. The device-voltage bench reads at most
+1.953 V and 0.20 V forward on the buffer, and the buffer-only bench over five
+processes, both supplies and both temperature ends at most 1.966 V.
+
 3 Testbenches
 =============
 
@@ -125,6 +138,17 @@ instead of 2,000, and the bands bench would have run for over an hour a
 corner. The source now steps every 100 ps, and its amplitude is set from the
 .noise density at that step, so the density at the tank frequency is kept
 within 20%.
+
+3.2 Bands plateaus read before they settle
+------------------------------------------
+
+The varactor gates see about 10 ns through the 1 kOhm VTUNE source, and the
+slice levels recover from a VTUNE step over tens of ns, so 16 ns plateaus
+read the curve a little late. Against static 100 ns runs at typical the
+plateaus read 3 to 6 MHz high and a 0.1 V step within about 1.6 MHz. VTUNE
+now steps down from 1.4 V, which keeps the coverage ends on the safe side. A
+run with half the time step (3.5 ps) moved every frequency figure by 0.055 to
+0.088%, and the bands bench takes about 16 minutes a corner.
 
 4 Frequency plan
 ================
@@ -409,14 +433,18 @@ The C-V sweep shows that no choice of taps brings the cold slope below about
 7.4 Band plan for a 6% spread
 -----------------------------
 
-The unit MIM went from 9.1 to 9.65 um and its switch from 87.6 to 98.6 um
-(Q kept), the drain resistor from 41 to 37 um to hold the off-state time
-constant, and the padding from 8.0 to 7.72 um a side. At typical band 0000
-reaches 2.849 GHz at 1.4 V and band 1111 starts at 2.159 GHz at 0.2 V. At the
-locked corners band 0000 is at 2.845, 2.867 and 2.820 GHz at 1.3 V and band
-1111 at 2.173, 2.126 and 2.213 GHz at 0.5 V (tt, ss_cold, ff_hot). These are
-schematic figures. The drawn core adds tank wiring that the plan does not
-absorb yet (section 8).
+The unit MIM first went from 9.1 to 9.65 um and its switch from 87.6 to 98.6
+um (Q kept), the drain resistor from 41 to 37 um, and the padding from 8.0 to
+7.72 um a side. At typical band 0000 then reached 2.849 GHz at 1.4 V and band
+1111 started at 2.159 GHz at 0.2 V (band-ends bench). The first whole sign-off
+run of the bands bench with that array read an overlap of only 8.6 MHz at
+ss_cold for bands 0000 to 0003, which bank A alone tunes, because bank A
+spans little more than one array step there. The unit went back down to 8.9
+um (switch 83.9 um, drain resistor 43.5 um), a step 15% smaller, so the plan
+for a 6% spread is given up in part: band 1111 is expected near 2.22 GHz at
+0.2 V at typical, and the crossings where MOS and MIM errors add are listed
+as open. A wider bank A would close both, at the cost of KV at 1.62 V and
+-40 C (section 7.3).
 
 7.5 Oxide stress on the varactor gates
 --------------------------------------
@@ -487,15 +515,22 @@ run 5 to 10% slower than on the schematic.
 8.2 Tank wiring capacitance
 ---------------------------
 
-The first drawn core puts about 567 fF of wiring on each tank node (141 fF to
-vdd, 96 fF to vss and 89 fF to the other tank node are the largest parts).
-The small-signal resonance of band 0000 falls from 2.881 to 2.569 GHz
-(-10.8%) and that of band 1111 from 2.172 to 2.047 GHz against the schematic
-(startup-style .ac runs, typical). The padding, about 280 fF differential, is
-all that the plan can give back, so the extracted core misses band 0000's
-2.70 GHz. The sign-off of the whole VCO therefore still simulates the
-schematic of the core. The layout is being reworked to shorten and lift the
-tank buses.
+The first drawn core put about 629 fF of wiring on each tank node in Magic's
+extraction, most of it to vdd (141 fF), vss (100 fF), the other tank node
+(89 fF) and the varactor gates (114 fF). Source and drain metal1 now covers
+only the half of each stripe that holds its via, the two PMOS rows share one
+vdd rail with the tank rails on their outer edges, and each MIM's top plate
+is contacted by a 1.2 um strip, so that less metal4 lies over its bottom
+plate. Magic counts that metal4 as coupling to the bottom plate, which the
+top plate shields in silicon, so about 140 fF of the saving is a correction
+of the extraction rather than of the circuit. The tank now carries about
+332 fF a node. The small-signal resonance of band 0000 is still 9.0% below
+the schematic's (2.684 against 2.948 GHz at typical) and that of band 1111
+4.3%. With the padding cut to 4 um a side, the band-ends bench on the merged
+extraction read band 0000 up to 2.762 GHz at typical and 2.730 GHz at ff_hot,
+but its span there was only 64 MHz against a step near 55 MHz, which leaves
+the top bands' overlap under 15 MHz. The sign-off of the whole VCO therefore
+still simulates the schematic of the core, with the padding at 7.72 um.
 
 8.3 Start-up figure on the extracted core
 -----------------------------------------

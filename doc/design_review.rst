@@ -282,3 +282,64 @@ are listed below with the change made and the run that now covers each one.
      - negative conductance of the pair devices found in the netlist over
        the tank's loss read where band 1111 oscillates
      - row startup, with a known-answer test of the deck's formula
+
+5 Review of the changed varactor bias
+=====================================
+
+The varactor bias, the level generator and the band plan changed for the
+faults of section 4. A fresh reviewer was given only the specification and
+a description of the changed plan, and checked it with ngspice models of
+bank A alone on the kit (no pair, no other banks, no layout). The faults
+found are listed below with the response and the run that covers each one.
+
+.. list-table:: Faults of the changed varactor bias
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - lvl3 is pinned at vdd at 1.62 V, so at VTUNE 1.4 V the gate peak
+       lies 0.1 V above the wells and bank A's capacitance rises from 1.2 to
+       1.4 V (about -18 MHz/V in band 0000 at fast NMOS, slow PMOS, -40 C)
+     - serious
+     - not fixed. The whole VCO reads +6.4 MHz/V (ss_cold, band-ends
+       bench) and -4.2 MHz/V (ss_cold, bands bench), so the top of the curve
+       is flat to within the benches' settling error. A gate bias below
+       VTUNE by a fixed offset was suggested
+     - rows tuning_slope of the bands bench and the crossings, both open
+   * - V2
+     - bank A spans only about 1.35 array steps, so bands 0000 to 0011
+       overlap by about 18 to 20 MHz at typical, 8 MHz at ff_hot, and about
+       nothing inside the 0.5 to 1.3 V search window
+     - serious
+     - the sign-off run then read 8.6 MHz at ss_cold for bands 0000 to
+       0011; the array step was cut back by 15% (unit 8.9 um), which gives
+       up part of the band plan for the 6% spread
+     - row band_overlap at every corner; band_search *not built*
+   * - V3
+     - at 1.62 V and -40 C lvl2 clips as well as lvl3, so the level steps
+       are 0.28, 0.26 and 0.09 V and slices 2 and 3 switch together
+     - serious
+     - not fixed; the ends runs read 0.278, 0.264 and 0.094 V at ss_cold
+     - rows kv at ss_cold (met) and at the crossings (open)
+   * - V4
+     - the 6% margin is taken at 1.4 and 0.2 V at typical but checked at
+       1.3 and 0.5 V at the corners, so it is about 5.4%
+     - minor
+     - none yet; targets at the search window's edges are the fix
+     - band_search *not built*; coverage rows at the crossings
+   * - V5
+     - slice 3's gate-to-channel voltage is 2.14 V at 1.98 V and -40 C
+     - minor
+     - same as D4, open (design notes, section 7.5)
+     - row device_terminal at the crossings, open
+   * - V6
+     - the transmission gates that hold banks B and C at mid are 295 kOhm
+       at ss, 1.62 V, -40 C, so a disabled bank's gates settle slowly
+     - minor
+     - not resized; the wake bench reads 57 ns at ss_cold at code 0000
+     - rows wake_amplitude and wake_frequency

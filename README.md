@@ -57,14 +57,14 @@ model are hand-written SPICE in `spice/`.
 
 | Cell         | Contents                                                                 |
 |--------------|--------------------------------------------------------------------------|
-| vco_core     | pair, varactor and array, fixed MIM padding, wire estimates              |
+| vco_core     | pair, varactor and array, fixed MIM padding; drawn in `layout/`           |
 | vco_pair     | nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs, nfet_01v8 tail      |
-| vco_varactor | banks A, B and C of four I-MOS pfet_01v8_lvt slices a side               |
+| vco_varactor | banks A, B and C of four I-MOS pfet_01v8_lvt slices a side, wells on lvl3 |
 | vco_capbank  | 15 array units a side, in groups of 1, 2, 4 and 8                        |
 | vco_capunit  | cap_mim_m3_1 to a grounded-source nfet_01v8 switch, drain biased by poly |
 | vco_drive    | switch gates, off lines and bank enables from code and pd                |
-| vco_bias     | ibias diode and 1:80 tail mirror, precharge, mid-rail, levels, voff      |
-| vco_buffer   | AC-coupled self-biased differential input, CMOS output held low in pd    |
+| vco_bias     | ibias diode and 1:80 tail mirror, precharge, mid-rail, equal-step levels, voff |
+| vco_buffer   | AC-coupled differential input, CMOS stages on a rail 0.2 V below vdd, clk low in pd |
 | vco_coil     | 2 nH with 3.14 Ohm at 27 C and tc1 3.9e-3, a model, not drawn            |
 | vco_div2     | TSPC divide-by-2, the testbench load of clk (not part of the macro)      |
 
@@ -73,14 +73,17 @@ pfet_01v8_lvt, the low-threshold flavour of the 1.8 V PMOS, because the
 kit's pfet_01v8 has |Vt| near 1.0 V, and 1.15 V at ss and -40 C. With VTUNE
 on its gates and its well at vdd, its inversion step lies at vdd - 1.15 =
 0.47 V at 1.62 V, and with VTUNE on its source and drain it needs gate levels
-below ground. The pfet_01v8_lvt slices put their joined source, drain and
-well on levels that follow mid-rail, so each slice's step lies inside the
-tuning range at every corner.
+below ground. The pfet_01v8_lvt slices put their source and drain on four
+levels with equal steps (a replica follower on each of four taps at 4/24 to
+19/24 of vdd, each fed 10 uA), and every well on the top level, so each
+slice's step lies inside the tuning range and no slice enters accumulation
+before the top of VTUNE.
 
 ## 3 Set-up and use
 
-The project needs the machine's EDA image: ngspice, xschem, the sky130A kit
-under `$PDK_ROOT`, Python 3 and the sign-off command `signoff`. `signoff` is
+The project needs the machine's EDA image: ngspice, xschem, Magic, netgen,
+the sky130A kit under `$PDK_ROOT`, Python 3 and the sign-off command
+`signoff`. `signoff` is
 the project's sign-off, and its last line is its verdict. Only SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
@@ -88,7 +91,18 @@ is signed off; SIGNOFF OPEN means that everything that failed stands in
 Two commands do all the set-up and work:
 
     make            # netlists of every cell from the xschem schematics
-    make test       # measurement tests, then signoff run signoff/vco.toml
+    make test       # measurement tests, then the three sign-off runs
+
+`make test` builds the netlists, draws the core (`make layout`), extracts it
+and merges its parallel fingers (`make extracted`), and then runs `signoff
+run` on each configuration in `signoff/`, side by side, printing each log
+whole at the end.
+
+| Configuration | Kind | Contents |
+|---|---|---|
+| `signoff/vco.toml` | models | every specification row at tt, ss_cold and ff_hot, and the project's tuning_slope row |
+| `signoff/crossings.toml` | models | band ends and device voltages at five process crossings of MOS, MIM, supply and temperature |
+| `signoff/vco_core.toml` | analog | the drawn core: DRC, LVS, its extraction, the array's mid-code step ratio and the planted layout fault |
 
 `.ci/run` installs the system packages, checks for the image's tools, and
 runs `make test`. Block benches of the first cut are in `characterize/`

@@ -446,6 +446,16 @@ for a 6% spread is given up in part: band 1111 is expected near 2.22 GHz at
 as open. A wider bank A would close both, at the cost of KV at 1.62 V and
 -40 C (section 7.3).
 
+The smaller step raised the upper codes' frequencies, and KV at ss_cold rose
+to 131 MHz/V in the bands that enable banks B and C (0100, 1000 and 1100),
+since KV grows as f cubed. Bank B was cut by 20% (slices 15.04 um, MIM 15.79
+um) and bank C by 25% (slices 8.55 um, MIM 11.86 um). The bands bench then
+read, at tt, ss_cold and ff_hot: f_low 2.254, 2.209 and 2.292 GHz, f_high
+2.895, 2.915 and 2.870 GHz, least overlap 26.1, 17.7 and 27.2 MHz, KV 84.5,
+119.7 and 70.4 MHz/V, least amplitude 1.040, 1.234 and 0.838 V. KV at ss_cold
+is 0.3 MHz/V inside the limit and the bottom of band 1111 at ff_hot 8 MHz
+inside 2.30 GHz, so this plan has almost no margin left at the locked corners.
+
 7.5 Oxide stress on the varactor gates
 --------------------------------------
 

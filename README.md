@@ -110,33 +110,35 @@ runs `make test`. Block benches of the first cut are in `characterize/`
 
 ## 4 Results
 
-The table below gives each row of the specification with its worst figure
-at each corner, from the sign-off run `signoff run signoff/vco.toml` of
-`.ci/run` on a clean clone (SIGNOFF OPEN). Every figure comes from the
-schematic netlists (xschem, with junction areas and estimated wire loads),
-none from an extracted layout, because the core is not drawn yet. The
-mid-code overlap is the worst of ten fixed-seed mismatch samples. An empty
-cell is a corner at which the specification does not state the row, and
-"no figure" a row whose bench is not built yet. The phase noise is an
-estimate from .noise, the tank loss and a transient's amplitude, not a
-simulation of the oscillator's noise.
+The table below gives each row of the specification, and the project's
+tuning_slope row, with its worst figure at each locked corner, from the
+sign-off run `signoff run signoff/vco.toml` of `.ci/run` on a clean clone
+(SIGNOFF OPEN). Every figure comes from the schematic netlists (xschem, with
+junction areas), none from the extracted layout: the core is drawn and clean
+in DRC and LVS, but its extracted tank wiring moves the band plan beyond what
+it absorbs yet (design notes, section 8.2). The mid-code overlap is the worst
+of ten fixed-seed mismatch samples. An empty cell is a corner at which the
+specification does not state the row, and "no figure" a row whose bench is
+not built yet. The phase noise is an estimate from .noise, the tank loss and
+a transient's amplitude, not a simulation of the oscillator's noise.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| coverage_low | at most 2.3 | GHz | 2.192 | 2.148 | 2.231 | schematic |
-| coverage_high | at least 2.7 | GHz | 2.83 | 2.848 | 2.805 | schematic |
-| band_overlap | at least 15 | MHz | 32.9 | 22.14 | 32.84 | schematic |
-| midstep_overlap | at least 15 | MHz | 41.84 | 32.54 | 41.66 | schematic |
-| kv | at most 120 | MHz/V | 102.9 | 107.9 | 95.67 | schematic |
-| amplitude | at least 0.6 | V | 1.01 | 1.204 | 0.8079 | schematic |
-| wake_amplitude | at most 100 | ns | 10.51 | 13.74 | 9.636 | schematic |
-| wake_frequency | at most 100 | ns | 41.84 | 39.91 | 33.05 | schematic |
-| active_current | at most 9.5 | mA | 5.507 |  |  | schematic |
-| powerdown_current | at most 2 | uA |  |  | 0.3304 | schematic |
+| coverage_low | at most 2.3 | GHz | 2.254 | 2.209 | 2.292 | schematic |
+| coverage_high | at least 2.7 | GHz | 2.895 | 2.915 | 2.870 | schematic |
+| band_overlap | at least 15 | MHz | 26.1 | 17.7 | 27.2 | schematic |
+| midstep_overlap | at least 15 | MHz | 37.0 | 31.6 | 36.3 | schematic |
+| kv | at most 120 | MHz/V | 84.5 | 119.7 | 70.4 | schematic |
+| amplitude | at least 0.6 | V | 1.040 | 1.234 | 0.838 | schematic |
+| wake_amplitude | at most 100 | ns | 10.1 | 14.1 | 9.3 | schematic |
+| wake_frequency | at most 100 | ns | 45.5 | 56.9 | 34.8 | schematic |
+| active_current | at most 9.5 | mA | 5.03 |  |  | schematic |
+| powerdown_current | at most 2 | uA |  |  | 0.340 | schematic |
 | function_typical | at least 16 |  | 16 |  |  | schematic |
 | powerdown_typical | at least 1 |  | 1 |  |  | schematic |
 | function_corners | at least 16 |  | 16 | 16 | 16 | schematic |
-| startup | at least 2 |  | 4.229 | 5.354 | 3.333 | schematic |
+| startup | at least 2 |  | 3.58 | 4.47 | 2.77 | schematic |
+| tuning_slope (project row) | at least 0 | MHz/V | 20.7 | -3.1 | 34.7 | schematic |
 | model_agreement | at most 1 | % | no figure | no figure | no figure | not built |
 | band_search | at most 0 |  | no figure | no figure | no figure | not built |
 | logic_bench | at most 0 |  | no figure |  |  | not built |
@@ -144,26 +146,49 @@ simulation of the oscillator's noise.
 | flow_setup | at least 0 | ns | no figure |  |  | not built |
 | flow_hold | at least 0 | ns | no figure |  |  | not built |
 | flow_routing | at most 0 |  | no figure |  |  | not built |
-| phase_noise (stretch) | at most -110 | dBc/Hz | -121.4 | -124.1 | -118.8 | schematic |
+| phase_noise (stretch) | at most -110 | dBc/Hz | -121.2 | -123.9 | -118.5 | schematic |
 
-The band ends move from typical by +0.6% and -0.9% at band 0000 and by -2.0%
-and +1.8% at band 1111 over the locked corners. Where MOS and MIM errors add
-(`make crossings` and the band-end runs outside CI) band 0000 moved by +3.9%
-and -3.3% and band 1111 by +6.0%, and band 1111 then misses 2.30 GHz at slow
-MOS with low MIM (design notes, section 4).
+KV at ss_cold and the bottom of band 1111 at ff_hot sit 0.3 MHz/V and 8 MHz
+inside their limits, so the band plan has almost no margin at the locked
+corners (design notes, section 7.4).
 
-The planted fault `tests/faults/tail_fingers.patch` (a tail drawn with 8
-fingers instead of 80) is caught by the startup row, which reads 0.57 to 1.02
-with it.
+The crossings configuration runs the band ends (codes 0000, 0111, 1000 and
+1111) and the device-voltage bench at five corners where MOS, MIM, supply and
+temperature errors add. The kit's fs library is slow NMOS with fast PMOS and
+its sf library the reverse. The table below gives its rows from the same CI
+run, all schematic figures.
 
-`.ci/run` took 1505 s (25.1 minutes) on 8 cores in its last run, and 1353 s
-in the run before it, with the same figures. The bands bench is the longest
-run, about 21 minutes a corner with the other benches running beside it.
+| Row | Limit | fs, low MIM, 1.62 V, -40 C | sf, low MIM, 1.62 V, -40 C | sf, high MIM, 1.98 V, 85 C | fs, high MIM, 1.98 V, 85 C | ss, 1.98 V, -40 C |
+|---|---|---|---|---|---|---|
+| coverage_low (GHz) | at most 2.3 | 2.315 | 2.385 | 2.186 | 2.117 | 2.272 |
+| coverage_high (GHz) | at least 2.7 | 2.861 | 3.059 | 2.922 | 2.752 | 2.925 |
+| midstep_overlap (MHz) | at least 15 | 42.6 | 41.2 | 27.0 | 24.1 | 35.3 |
+| kv (MHz/V) | at most 120 | 102.0 | 125.9 | 80.6 | 63.8 | 90.6 |
+| amplitude (V) | at least 0.6 | 1.177 | 1.344 | 0.895 | 0.714 | 1.360 |
+| tuning_slope (MHz/V) | at least 0 | 12.2 | -0.3 | 25.5 | 24.8 | 21.9 |
+| device_terminal (V) | at most 1.98 | 1.857 | 1.970 | 2.185 | 2.003 | 2.368 |
+| junction_forward (V) | at most 0.3 | 0.171 | 0.180 | 0.119 | 0.126 | 0.154 |
 
+The drawn core (`signoff/vco_core.toml`, SIGNOFF PASS in the same run) is
+221 by 339 um, with the pair and tail at the coil terminals, the varactor
+banks below them and the switched array placed common-centroid at the
+bottom. Its plot, written by `doc/plot_layout.py` from the built GDS, is
+`doc/vco_core_layout.png`. The array's 0111 to 1000 step over its 0000 to
+0001 step reads 0.995 on the merged extraction at its three corners.
+
+The planted faults are caught: `tests/faults/tail_fingers.patch` (a tail of
+8 fingers instead of 80) by the startup row, and `tests/faults/array_slot.patch`
+(a bit-2 slot of the array's layout typed as bit 3) by LVS.
+
+`.ci/run` took 1334 s (22.2 minutes) on 8 cores on a clean clone, with the
+three configurations run side by side. The bands bench is the longest run,
+about 16 minutes a corner.
 
 ## 5 Open items
 
 Everything not met or not built yet stands in `signoff/pending`, which the
-sign-off run prints. The main open items are the drawn and extracted core,
-the real-number model, the band-search logic and its flow, and the
-datasheet.
+sign-off run prints. The main open items are the band plan on the
+extracted core, the oxide stress on the varactor and the NMOS pair at 1.98 V
+and -40 C, KV, the top slope and the bottom band at fast NMOS and slow PMOS
+with low MIM at 1.62 V and -40 C, the real-number model, the band-search
+logic and its flow, and the datasheet.

@@ -160,7 +160,7 @@ The first whole-VCO runs of the ``bands`` bench (schematic, 16 codes, VTUNE
 0.2 to 1.4 V) put the band ends as in the table below. At the locked corners
 slow MOS comes with high MIM and fast MOS with low MIM, so the two errors
 cancel and the band ends move by only 0.5%. At the crossings run by
-``characterize/crossings.toml`` (slow MOS with low MIM, fast MOS with high
+the crossing runs of that time (slow MOS with low MIM, fast MOS with high
 MIM) they add, and the ends move by +3.9% and -3.3%, more than the 3% that
 the plan allowed.
 
@@ -400,9 +400,14 @@ give. Every well of every bank is now on lvl3, so no slice starts to rise
 before VTUNE reaches about lvl3 - 0.45 V, and the slices are L 0.35 um
 instead of 0.5 um, which lowers their threshold by about 60 mV and moves the
 top step up. With the same levels the top 0.1 V step at ss_cold went from a
-fall of 4 fF a side to a rise. In the whole VCO the least 0.1 V slope is now
-6.4 MHz/V at ss_cold and 0.4 MHz/V at fast NMOS and slow PMOS with low MIM,
-1.62 V, -40 C (band 0000, 1.3 to 1.4 V), against 36 to 41 MHz/V at typical.
+fall of 4 fF a side to a rise. In the band-ends runs of that design the least
+0.1 V slope was 6.4 MHz/V at ss_cold and 0.4 MHz/V at fast NMOS and slow PMOS
+with low MIM, 1.62 V, -40 C (band 0000, 1.3 to 1.4 V), against 36 to 41
+MHz/V at typical. The final sign-off runs read -3.1 MHz/V at ss_cold (bands
+bench, VTUNE stepped down) and -0.3 MHz/V at that crossing, after the array
+and banks B and C were resized (section 7.4), so the top of the curve at 1.62
+V and -40 C is flat to within the benches' settling error and the rows are
+open.
 
 7.2 Level steps compressed by the pull-up resistors
 ---------------------------------------------------

@@ -2,20 +2,12 @@
 # test_core_array.py  Known answers for the core array-step bench
 # ---------------------------------------------------------------------------
 import re
-import shutil
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from test_decks import run_ngspice
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+ROOT = Path(__file__).resolve().parents[1]
 
 PORTS = ("vdd vss tankp tankn vbn vtune mid lvl0 lvl1 lvl2 lvl3 "
          "sw0 sw1 sw2 sw3 off0 off1 off2 off3 enb enb_n enc enc_n")
@@ -42,18 +34,8 @@ def run_bench(circuit):
     text = (ROOT / "benches" / "core_array.sp").read_text()
     title, body = text.split("\n", 1)
     body = body.rsplit(".end", 1)[0]
-    folder = Path(tempfile.mkdtemp(prefix="core_array_"))
-    try:
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "test.sp").write_text(f"{title}\n.param vdd = 1.8\n{body}\n{circuit}\n.end\n")
-        result = subprocess.run(["ngspice", "-b", "test.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=120)
-        figures = {}
-        for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
-            figures[name] = float(value)
-        return figures
-    finally:
-        shutil.rmtree(folder)
+    stdout, _, _ = run_ngspice(f"{title}\n.param vdd = 1.8\n{body}\n{circuit}\n.end\n")
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M)}
 
 
 class ArraySteps(unittest.TestCase):

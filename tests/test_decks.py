@@ -31,23 +31,28 @@ def control_block(bench):
     return match.group(0).replace("$ROOT", str(ROOT))
 
 
-def run_deck(circuit, bench):
-    """Runs a test circuit under a bench's control code; returns its figures and files."""
+def run_ngspice(deck):
+    """Runs a deck in a fresh folder with the sign-off's settings; returns its output and .txt files."""
     folder = Path(tempfile.mkdtemp(prefix="deck_"))
     try:
         (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "test.sp").write_text(f"{bench} test circuit\n{circuit}\n{control_block(bench)}.end\n")
+        (folder / "test.sp").write_text(deck)
         result = subprocess.run(["ngspice", "-b", "test.sp"], cwd=folder, capture_output=True,
                                 text=True, timeout=120)
-        figures = {}
-        for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
-            figures.setdefault(name, []).append(float(value))
         files = {path.name: path.read_text() for path in folder.iterdir() if path.suffix == ".txt"}
-        errors = [line for line in (result.stdout + result.stderr).splitlines()
-                  if line.lower().startswith("error")]
-        return figures, files, errors
+        return result.stdout, result.stderr, files
     finally:
         shutil.rmtree(folder)
+
+
+def run_deck(circuit, bench):
+    """Runs a test circuit under a bench's control code; returns its figures and files."""
+    stdout, stderr, files = run_ngspice(f"{bench} test circuit\n{circuit}\n{control_block(bench)}.end\n")
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.M):
+        figures.setdefault(name, []).append(float(value))
+    errors = [line for line in (stdout + stderr).splitlines() if line.lower().startswith("error")]
+    return figures, files, errors
 
 
 # ---------------------------------------------------------------------------

@@ -82,7 +82,7 @@ signoff: netlists layout extracted
 	test $$core -eq 0 && test $$crossings -eq 0 && test $$vco -eq 0
 
 # Band ends and device voltages at the process crossings alone
-crossings: netlists
+crossings: netlists layout extracted
 	signoff run signoff/crossings.toml
 
 clean:

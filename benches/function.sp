@@ -42,8 +42,9 @@ vpd     pd_in 0 pwl(0n {vdd}  639.9n {vdd}  640.1n 0  699.9n 0  700.1n {vdd})
 
 vtune   vtune_source 0 {vdd/2}
 
+* The core is its flat extraction, where the pair's tail is xpair_tail.
 .save v(tankp) v(tankn) v(clk) v(div) v(pd) v(code0) v(code1) v(code2) v(code3)
-+     v(xvco.xcore.xpair.tail)
++     v(xvco.xcore.xpair_tail)
 * Trapezoidal integration reads the tank about 0.1% slow at a 7 ps step.
 .option method=trap maxord=2 reltol=1e-3 klu
 
@@ -54,8 +55,8 @@ tran 5p 800n 0 7p
 wrdata function.dat v(tankp) v(tankn) v(clk) v(div) v(pd) v(code0) v(code1) v(code2) v(code3)
 
 * Tail drain voltage in the top and bottom bands
-meas tran tail_top avg v(xvco.xcore.xpair.tail) from=20n to=40n
-meas tran tail_bottom avg v(xvco.xcore.xpair.tail) from=620n to=640n
+meas tran tail_top avg v(xvco.xcore.xpair_tail) from=20n to=40n
+meas tran tail_bottom avg v(xvco.xcore.xpair_tail) from=620n to=640n
 echo "tail_vds_v = $&tail_top"
 echo "tail_vds_v = $&tail_bottom"
 .endc

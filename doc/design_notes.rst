@@ -545,7 +545,8 @@ the schematic's (2.684 against 2.948 GHz at typical) and that of band 1111
 extraction read band 0000 up to 2.762 GHz at typical and 2.730 GHz at ff_hot,
 but its span there was only 64 MHz against a step near 55 MHz, which leaves
 the top bands' overlap under 15 MHz. The sign-off of the whole VCO therefore
-still simulates the schematic of the core, with the padding at 7.72 um.
+still simulated the schematic of the core at that time, with the padding at
+7.72 um. Section 8.4 gives the plan that now runs on the extraction.
 
 8.3 Start-up figure on the extracted core
 -----------------------------------------
@@ -554,3 +555,56 @@ The start-up measure counted a pair finger only when its drain was on a tank
 node. In Magic's netlist half of the pair's fingers have their source there,
 so the figure read -3.5 at typical. On the merged netlist every pair device
 has its drain on the tank and the figure reads 3.02 (3.40 on the schematic).
+
+8.4 Band plan on the extracted core
+-----------------------------------
+
+A small-signal run of the core alone (differential capacitance at 2.5 GHz,
+typical levels) compared the schematic with the merged extraction. The
+extraction's devices match the schematic to 0.3 fF; the wiring adds the
+difference. The table below gives the differential capacitance in fF.
+
+==========================  ==========  ==========  ==========  ==========
+Netlist                     0000, 0.2   0000, 1.4   1111, 0.2   1111, 1.4
+==========================  ==========  ==========  ==========  ==========
+Schematic, padding 7.72 um  1526        1412        2526        2354
+Extraction, padding 7.72    1802        1694        2746        2584
+Extraction, no padding      1555        1446        2498        2336
+Extraction, padding 3 um    1591        1482        2534        2372
+==========================  ==========  ==========  ==========  ==========
+
+The wiring adds about 280 fF at code 0000 and 220 fF at code 1111. The
+difference comes from the array. About 14 fF of wiring on each unit's drain
+node (metal3 bar and bottom plate to vss) sits in series with the unit's
+MIM when the switch is off, so it raises the off capacitance but not the on
+capacitance. Each padding MIM is across the tank, so both count in full
+differentially (about 125 fF each at 7.72 um). The padding is now 3 um a
+side, which puts the extraction 4.5% above the schematic at code 0000 and
+0.5 to 0.9% above it at code 1111. The bottom of band 1111 at ff_hot has
+the least margin, so it sets how much padding can go.
+
+The pair alone is about 813 fF of the 1591 fF at code 0000 (same run), so
+the fixed capacitance is mostly the pair's. This bounds the tuning range
+that any array and varactor can add (section 7.4).
+
+With the padding at 3 um the bands bench on the extracted core
+(``signoff sim signoff/vco.toml bands``, one corner a run) read as below.
+
+=======  ========  =========  ===========  =========  =========  ==========
+Corner   f_low     f_high     Overlap      KV         Amplitude  Least
+         (GHz)     (GHz)      (MHz)        (MHz/V)    (V)        slope
+=======  ========  =========  ===========  =========  =========  ==========
+tt       2.253     2.836      24.4         76.5       1.027      18.2
+ss_cold  2.218     2.872      17.8         111.1      1.217      -6.76
+ff_hot   2.281     2.798      24.8         62.4       0.823      30.8
+=======  ========  =========  ===========  =========  =========  ==========
+
+The startup, wake, function and midstep benches on the extraction met their
+rows at the corners that were run (startup 3.37 at tt and 2.63 at ff_hot,
+wake 14.2 and 55.2 ns at ss_cold, 16 bands running at ff_hot, least
+midstep overlap 30.9 MHz over the mismatch samples at ss_cold). The band-ends
+bench at the crossings now reads KV 114.7 MHz/V at fast NMOS, slow PMOS, low
+MIM, 1.62 V and -40 C (126 on the schematic), because the extra wiring lowers
+the top bands, and band 0000 reaches 2.722 GHz at slow NMOS, fast PMOS, high
+MIM, 1.98 V and 85 C. Band 1111 still starts at 2.369 GHz at the first of
+those crossings.

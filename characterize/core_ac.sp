@@ -5,21 +5,31 @@ vco_core differential admittance at 2.5 GHz, codes 0000 and 1111
 .include corner.lib
 .include vco_core.spice
 .option scale=1e-6
-.temp 27
 
 * ---------------------------------------------------------------------------
 * Test bias
 * ---------------------------------------------------------------------------
-.param supply=1.8 replica=0.55 voff=1.08
+* bias.lib may replace these levels with the bias cell's at the same corner.
+.param supply={vdd} replica=0.55
+.param mid_level={supply/2}
+.param lvl0_level={min(supply, mid_level + replica - 0.45)}
+.param lvl1_level={min(supply, mid_level + replica - 0.15)}
+.param lvl2_level={min(supply, mid_level + replica + 0.15)}
+.param lvl3_level={min(supply, mid_level + replica + 0.45)}
+.param voff_level={0.6*supply}
+.include bias.lib
+.csparam logic_high={supply}
+.csparam off_level={voff_level}
+
 vdd   vdd   0 {supply}
 vss   vss   0 0
 ibias vdd   vbn 50u
 xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-vmid  mid   0 {supply/2}
-vlvl0 lvl0  0 {min(supply, supply/2 + replica - 0.45)}
-vlvl1 lvl1  0 {min(supply, supply/2 + replica - 0.15)}
-vlvl2 lvl2  0 {min(supply, supply/2 + replica + 0.15)}
-vlvl3 lvl3  0 {min(supply, supply/2 + replica + 0.45)}
+vmid  mid   0 {mid_level}
+vlvl0 lvl0  0 {lvl0_level}
+vlvl1 lvl1  0 {lvl1_level}
+vlvl2 lvl2  0 {lvl2_level}
+vlvl3 lvl3  0 {lvl3_level}
 vtune vtune 0 0.9
 
 * code sources, set per case below
@@ -27,10 +37,10 @@ vsw0  sw0   0 0
 vsw1  sw1   0 0
 vsw2  sw2   0 0
 vsw3  sw3   0 0
-voff0 off0  0 {voff}
-voff1 off1  0 {voff}
-voff2 off2  0 {voff}
-voff3 off3  0 {voff}
+voff0 off0  0 {voff_level}
+voff1 off1  0 {voff_level}
+voff2 off2  0 {voff_level}
+voff3 off3  0 {voff_level}
 venb  enb   0 0
 venbn enb_n 0 {supply}
 venc  enc   0 0
@@ -52,9 +62,12 @@ iprobe tankn tankp dc 0 ac 1
 
 .control
 set num_threads=1
+set logic_high = "$&logic_high"
+set off_level = "$&off_level"
 let omega = 2*pi*2.5e9
-let gcoil = 3.14/((omega*2e-9)^2 + 3.14^2)
-echo "coil parallel loss at 2.5 GHz (mS): " $&gcoil
+let rcoil = 3.14*(1 + 3.9e-3*($temp - 27))
+let gcoil = rcoil/((omega*2e-9)^2 + rcoil^2)
+echo "coil parallel loss at 2.5 GHz (S): " $&gcoil
 
 foreach code 0 15
   if $code = 0
@@ -62,26 +75,26 @@ foreach code 0 15
     alter vsw1 dc = 0
     alter vsw2 dc = 0
     alter vsw3 dc = 0
-    alter voff0 dc = 1.08
-    alter voff1 dc = 1.08
-    alter voff2 dc = 1.08
-    alter voff3 dc = 1.08
+    alter voff0 dc = $off_level
+    alter voff1 dc = $off_level
+    alter voff2 dc = $off_level
+    alter voff3 dc = $off_level
     alter venb dc = 0
-    alter venbn dc = 1.8
+    alter venbn dc = $logic_high
     alter venc dc = 0
-    alter vencn dc = 1.8
+    alter vencn dc = $logic_high
   else
-    alter vsw0 dc = 1.8
-    alter vsw1 dc = 1.8
-    alter vsw2 dc = 1.8
-    alter vsw3 dc = 1.8
+    alter vsw0 dc = $logic_high
+    alter vsw1 dc = $logic_high
+    alter vsw2 dc = $logic_high
+    alter vsw3 dc = $logic_high
     alter voff0 dc = 0
     alter voff1 dc = 0
     alter voff2 dc = 0
     alter voff3 dc = 0
-    alter venb dc = 1.8
+    alter venb dc = $logic_high
     alter venbn dc = 0
-    alter venc dc = 1.8
+    alter venc dc = $logic_high
     alter vencn dc = 0
   end
 
@@ -100,11 +113,13 @@ foreach code 0 15
     op
     let itail = -i(vdd)
     let vtail = v(xcore.xpair.tail)
+    set itail = "$&itail"
+    set vtail = "$&vtail"
     ac lin 1 2.5e9 2.5e9
     let y = 1/(v(tankp) - v(tankn))
     let gcore = real(y)
     let ccore = imag(y)/omega
-    echo "code $code vtune $vt: G " $&gcore " C " $&ccore " supply current " $&op1.itail " tail node " $&op1.vtail
+    echo "code $code vtune $vt: G " $&gcore " C " $&ccore " supply current " $itail " tail node " $vtail
   end
 end
 .endc

@@ -3,11 +3,12 @@ vco_drive switch-gate edges, off lines and power-down current
 * drive_edges.sp  Switch-gate edges, off lines and leakage
 * ---------------------------------------------------------------------------
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/xschem/vco_bias.spice
-.include build/xschem/vco_drive.spice
-.param vdd = 1.8
-.temp 27
+* Run from a folder holding vco_bias.spice, vco_drive.spice and a corner.lib
+* with the .lib call, .param vdd and .temp of one corner.
+
+.include corner.lib
+.include vco_bias.spice
+.include vco_drive.spice
 .option method=gear
 
 * ---------------------------------------------------------------------------

@@ -102,7 +102,7 @@ The drains settle in 15 to 22 ns.
 -------------------------------------------
 
 Self-biased pfet_01v8 inverters cannot work at ss, 1.62 V and -40 C, where
-Vtn + |Vtp| is about 1.85 V. The input and second stages now use the
+Vtn + abs(Vtp) is about 1.85 V. The input and second stages now use the
 low-threshold devices, and the output is a NAND that holds clk low in
 power-down.
 
@@ -424,7 +424,7 @@ source's headroom 70 mV below vdd.
 ----------------------------------
 
 At 1.62 V and -40 C the two upper slices cannot reach levels above vdd, so
-their steps bunch near vdd - |Vt| (about 0.8 V) and KV peaked at 125 MHz/V at
+their steps bunch near vdd - abs(Vt) (about 0.8 V) and KV peaked at 125 MHz/V at
 ss_cold, with a largest 0.2 V slope 1.5 times the mean. The taps were moved
 from 1/4, 5/12, 7/12 and 3/4 of vdd to 4/24, 9/24, 14/24 and 19/24, which
 spreads the lower steps down to about 0.3 V. ss_cold then read 117 MHz/V. At
@@ -433,7 +433,7 @@ fast NMOS and slow PMOS with low MIM (1.62 V, -40 C) the band 0000 runs near
 That gave 118 MHz/V there and 107 MHz/V at ss_cold, with 82 MHz/V at typical.
 The C-V sweep shows that no choice of taps brings the cold slope below about
 250 fF/V a side, because at 1.62 V and -40 C all four steps must fit between
-0.2 V and vdd - |Vt|.
+0.2 V and vdd - abs(Vt).
 
 7.4 Band plan for a 6% spread
 -----------------------------
@@ -507,6 +507,21 @@ ff_hot) at code 0000.
 The wells put their second-harmonic current on lvl3, which rippled 30 mV
 peak-to-peak with 1 pF. Its bypass is now 2.6 pF and the ripple 17 to 21 mV
 (ends runs, last plateau).
+
+7.8 Ripple on lvl1 and lvl2
+---------------------------
+
+The bands bench on the extracted core printed up to 28.8 mV peak-to-peak on
+lvl2 at typical (code 0000, VTUNE 1.4 V), and a copy of that run held at
+1.3 V read 38 mV. The lvl2 slices are then in the middle of their
+transition and carry the most second-harmonic current, while lvl2 had only
+1 pF of bypass. With lvl1 at 2.6 pF and lvl2 and lvl3 at 3.9 pF the same run
+read 5.4, 11.8 and 10.1 mV on lvl1 to lvl3. The larger bypass first made the
+wake bench read 229 ns to the frequency at typical, because the 4 um
+precharge devices of lvl1 and lvl2 could no longer lift their levels in the
+8 ns window and the levels then climbed on their 10 uA sources. The
+precharge devices now scale with the bypass (24 um on lvl1, 36 um on lvl2
+and lvl3), and the wake bench reads 53.4 ns at typical.
 
 8 Drawn core
 ============
@@ -608,3 +623,716 @@ MIM, 1.62 V and -40 C (126 on the schematic), because the extra wiring lowers
 the top bands, and band 0000 reaches 2.722 GHz at slow NMOS, fast PMOS, high
 MIM, 1.98 V and 85 C. Band 1111 still starts at 2.369 GHz at the first of
 those crossings.
+
+9 Block benches at the crossings
+================================
+
+The bias, drive and core blocks were each run alone at the crossings that the
+specification's ranges allow, once a corner, with their shortest benches in
+``characterize/``. Every figure in this section comes from one of those block
+benches at the named corner, on the schematic netlists, unless a table or
+paragraph names the extracted core or another run. The buffer was run the
+same way earlier (section 2.9).
+
+A run is started with ``make -C characterize BUILD=DIR NETLISTS=DIR
+CORNER=NAME LEVELS="..." bench``. The Makefile writes a ``corner.lib`` with
+the same model includes as the sign-off header, together with ``.temp`` and
+``.param vdd``. The core benches take mid, lvl0 to lvl3 and voff from the
+bias bench of the same corner (``LEVELS``) as ideal sources. Without
+``LEVELS`` they keep their own levels, and at tt they print what they printed
+before.
+
+The corners are given in the table below. Note that the kit's fs library
+holds slow NMOS with fast PMOS and its sf library the reverse. ss_low_cold
+has exactly the settings of the locked ss_cold, so one run serves both.
+
+.. list-table:: Corners of the block runs
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and MIM
+   * - tt
+     - typical
+     - 1.80
+     - 27
+     - typical
+   * - fs_low_cold
+     - slow NMOS, fast PMOS
+     - 1.62
+     - -40
+     - low
+   * - sf_low_cold
+     - fast NMOS, slow PMOS
+     - 1.62
+     - -40
+     - low
+   * - sf_high_hot
+     - fast NMOS, slow PMOS
+     - 1.98
+     - 85
+     - high
+   * - fs_high_hot
+     - slow NMOS, fast PMOS
+     - 1.98
+     - 85
+     - high
+   * - ss_high_cold
+     - slow
+     - 1.98
+     - -40
+     - typical
+   * - ff_low_hot
+     - fast
+     - 1.62
+     - 85
+     - low
+   * - ss_cold (ss_low_cold)
+     - slow
+     - 1.62
+     - -40
+     - high
+   * - ff_hot
+     - fast
+     - 1.98
+     - 85
+     - low
+
+9.1 Bias
+--------
+
+``bias_wake`` releases pd at 100 ns and loads the bias cell with the tail
+device and estimated level, mid and voff wiring. Its figures at each corner
+are given in the table below. Settling is the last exit from a band of 20 mV
+around the final value (5% for vbn), counted from the release.
+
+.. list-table:: vco_bias, schematic, bias_wake bench
+   :header-rows: 1
+
+   * - Corner
+     - lvl0 to lvl3 (V)
+     - Replica Vsg (V)
+     - Steps (V)
+     - lvl3 below vdd (V)
+     - Slowest level to 20 mV (ns)
+     - vbn to 5% (ns)
+     - mid, voff (V)
+     - Active current (uA)
+     - Power-down current (nA)
+   * - tt
+     - 0.857, 1.166, 1.480, 1.733
+     - 0.513
+     - 0.309, 0.314, 0.253
+     - 0.067
+     - 42.5 (lvl3)
+     - 5.6
+     - 0.896, 1.035
+     - 151
+     - 0.13
+   * - fs_low_cold
+     - 0.760, 1.039, 1.324, 1.558
+     - 0.484
+     - 0.279, 0.284, 0.235
+     - 0.062
+     - 36.2 (lvl3)
+     - 6.2
+     - 0.805, 0.829
+     - 148
+     - 0.04
+   * - sf_low_cold
+     - 1.038, 1.314, 1.557, 1.620
+     - 0.767
+     - 0.276, 0.243, 0.063
+     - 0.000
+     - 115.2 (lvl2)
+     - 9.3
+     - 0.804, 0.877
+     - 148
+     - 0.05
+   * - sf_high_hot
+     - 0.964, 1.302, 1.647, 1.916
+     - 0.556
+     - 0.339, 0.344, 0.269
+     - 0.064
+     - 47.1 (lvl3)
+     - 5.4
+     - 0.986, 1.234
+     - 152
+     - 5.14
+   * - fs_high_hot
+     - 0.675, 1.013, 1.358, 1.689
+     - 0.282
+     - 0.338, 0.345, 0.331
+     - 0.291
+     - 104.2 (lvl3)
+     - 5.3
+     - 0.987, 1.184
+     - 150
+     - 0.67
+   * - ss_high_cold
+     - 1.086, 1.431, 1.778, 1.975
+     - 0.717
+     - 0.345, 0.347, 0.197
+     - 0.005
+     - 28.5 (lvl0)
+     - 5.4
+     - 0.986, 1.113
+     - 155
+     - 0.12
+   * - ff_low_hot
+     - 0.644, 0.917, 1.197, 1.452
+     - 0.331
+     - 0.273, 0.279, 0.255
+     - 0.168
+     - 58.6 (lvl3)
+     - 10.0
+     - 0.805, 0.947
+     - 156
+     - 4.68
+   * - ss_cold (ss_low_cold)
+     - 0.988, 1.265, 1.527, 1.619
+     - 0.717
+     - 0.277, 0.262, 0.092
+     - 0.001
+     - 44.3 (lvl2)
+     - 6.7
+     - 0.806, 0.843
+     - 125
+     - 0.04
+   * - ff_hot
+     - 0.732, 1.070, 1.416, 1.744
+     - 0.331
+     - 0.338, 0.346, 0.328
+     - 0.236
+     - 63.8 (lvl3)
+     - 5.1
+     - 0.986, 1.218
+     - 177
+     - 8.28
+
+The tail gate settles within 5% in 10.0 ns or less at every corner, against
+the plan's 20 ns. In power-down every output stays within 1 uV of ground and
+the cell draws 5.1 nA at most at the crossings (8.3 nA at ff_hot), well
+inside the 0.5 uA of bias and drivers. The active current of 125 to 177 uA
+is above the plan's 0.1 mA, as section 6.1 records. mid stays within 6 mV of
+vdd/2, and voff lies between 0.7 V and vdd - 0.6 V at every corner, with the
+least room at ff_low_hot (0.947 V against 1.02 V).
+
+At 1.62 V and -40 C with slow PMOS the replica's Vsg rises to 0.72 V
+(ss_cold) and 0.77 V (sf_low_cold), lvl3 sits on vdd, and the top step
+shrinks to 0.092 and 0.063 V. This is the compression of section 7.3, and
+the crossings' kv row carries it. At ss_high_cold lvl3 is only 5 mV below
+1.98 V, which bears on the oxide stress of section 7.5.
+
+The levels miss their settling aim at two crossings. lvl2 takes 115.2 ns and
+lvl1 76.0 ns at sf_low_cold, and lvl3 104.2 ns at fs_high_hot, against 32 to
+43 ns at typical and the plan's 10 ns time constants. The level waveforms
+of a copy of the bench show two causes.
+
+1. At sf_low_cold the precharge window ends with lvl0 to lvl2 all near
+   0.94 V. lvl1 and lvl2 then rise at about 6 mV/ns, the slew of their 10 uA
+   sources into about 1.6 pF, so lvl2 is still 0.30 V low 60 ns after the
+   release and 66 mV low at 100 ns.
+2. At fs_high_hot the precharge carries lvl3 to 1.97 V, 0.28 V above its
+   level of 1.689 V. lvl3 falls back through its follower, whose current
+   dies away as the level nears its final value.
+
+The whole VCO was therefore run through ``benches/wake.sp`` at these two
+corners and at tt, on the same schematic netlists and model includes,
+assembled outside the sign-off with seed 1. The worst of codes 0000 and 1111
+is given below. Both crossings hold the specification's 100 ns, so the slow
+levels are listed here and not mended.
+
+.. list-table:: Wake-up of the whole VCO, schematic, wake bench
+   :header-rows: 1
+
+   * - Corner
+     - 90% amplitude (ns)
+     - Frequency within 0.5% (ns)
+   * - tt
+     - 9.9
+     - 46.0
+   * - sf_low_cold
+     - 9.1
+     - 27.7
+   * - fs_high_hot
+     - 12.6
+     - 55.9
+
+9.2 Drive
+---------
+
+``drive_edges`` releases pd at 100 ns and steps the code through 0000, 1111,
+0000, 0111 and 1000. Its array load is an estimate of 70 um switches with 20
+kOhm and 30 fF on each unit's drain. The array now has 83.9 um switches, 43.5
+um of res_high_po (about 40 kOhm) and a MIM of about 165 fF on each drain, so
+a copy of the bench with the core's own capbank as its load, tank nodes held
+at vdd/2, was run at the same corners. Both are given in the table below.
+Edges are 10 to 90%, and the drain settling is that of a bit-3 unit to 95% of
+its level after 1111 to 0000 and after the release.
+
+.. list-table:: vco_drive, schematic, drive_edges bench and its copy with the array as load
+   :header-rows: 1
+
+   * - Corner
+     - sw3 rise, fall (ps)
+     - sw0 rise, fall (ps)
+     - Open drain (V)
+     - Least voff after 1111 to 0000 (V)
+     - Drain to 95%, code change and wake (ns)
+     - Power-down current (nA)
+     - With array: slowest rise, fall (ps)
+     - With array: least voff (V)
+     - With array: drain to 95% (ns)
+   * - tt
+     - 140, 132
+     - 145, 141
+     - 1.035
+     - 0.371
+     - 11.6, 12.8
+     - 0.09
+     - 160, 160
+     - 0.542
+     - 61, 61
+   * - fs_low_cold
+     - 149, 134
+     - 158, 142
+     - 0.829
+     - 0.301
+     - 13.7, 14.4
+     - 0.07
+     - 176, 160
+     - 0.417
+     - 52, 52
+   * - sf_low_cold
+     - 189, 139
+     - 199, 146
+     - 0.877
+     - 0.332
+     - 11.5, 12.1
+     - 0.07
+     - 227, 163
+     - 0.456
+     - 48, 48
+   * - sf_high_hot
+     - 138, 134
+     - 141, 143
+     - 1.234
+     - 0.440
+     - 10.2, 11.8
+     - 1.07
+     - 156, 161
+     - 0.669
+     - 72, 72
+   * - fs_high_hot
+     - 130, 136
+     - 135, 147
+     - 1.184
+     - 0.416
+     - 12.1, 13.8
+     - 0.66
+     - 148, 167
+     - 0.621
+     - 76, 76
+   * - ss_high_cold
+     - 120, 118
+     - 125, 125
+     - 1.113
+     - 0.463
+     - 10.0, 11.0
+     - 0.11
+     - 138, 142
+     - 0.623
+     - 52, 52
+   * - ff_low_hot
+     - 162, 152
+     - 163, 164
+     - 0.947
+     - 0.300
+     - 13.8, 14.7
+     - 1.00
+     - 181, 185
+     - 0.443
+     - 59, 58
+   * - ss_cold (ss_low_cold)
+     - 180, 150
+     - 190, 160
+     - 0.843
+     - 0.294
+     - 14.2, 15.5
+     - 0.07
+     - 214, 179
+     - 0.448
+     - 76, 75
+   * - ff_hot
+     - 129, 131
+     - 127, 142
+     - 1.218
+     - 0.450
+     - 10.1, 11.1
+     - 1.30
+     - 141, 161
+     - 0.616
+     - 49, 49
+
+With the estimated load every switch-gate edge is under 200 ps, the slowest
+being the sw0 rise at sf_low_cold (199 ps). With the array as load the
+rising edges reach 227 ps at sf_low_cold and 214 ps at ss_cold, past the
+plan's 200 ps. The rising edge is driven by the pfet_01v8 of the last
+stage, slowest at slow PMOS, 1.62 V and -40 C, and the real gate load is 20%
+above the bench's. No specification row depends on it, since the band search
+waits 80 ns after each code change, but the miss is listed.
+
+The off lines of open bits sit on voff and those of set bits within 1.2 uV
+of ground. In power-down every switch gate and off line is within 5 nV of
+ground, the bank enables hold banks B and C off, and the drive draws 1.3 nA
+at most (ff_hot).
+
+The switch drains are slow at every corner, typical included. On the array
+they reach 95% of their level 48 to 76 ns after a code change or the release
+(61 ns at typical), against 10 to 16 ns on the estimated load and the plan's
+10 ns time constant. A waveform at typical shows the cause. Charging the 30
+drains takes about 0.5 V off voff at once, and voff then creeps back through
+its follower, 68 mV low after 40 ns and 13 mV low after 100 ns, with the
+drains some 10 ns behind it. The wake runs of section 9.1 include the array
+and hold. Note also that voff falls to 0.42 to 0.67 V on the array after a
+code change, so open drains sit below the plan's 0.7 V for some tens of ns.
+The device-voltage bench looks only at steady state.
+
+9.3 Core
+--------
+
+``core_ac`` reads the core's differential admittance at 2.5 GHz, first with
+the tail off and then at VTUNE 0.5, 0.9 and 1.3 V, for codes 0000 and 1111.
+``core_tran`` runs the core with the coil (tc1 3.9e-3) after a current kick
+and reads frequency and amplitude over 20 cycles after 20 ns, at VTUNE 0.5
+and 1.3 V. The buffer is 25 fF a tank side in both. Both benches were run on
+the schematic netlist with the padding at 7.72 um a side, and then on the
+merged extraction of the drawn core, whose padding is re-sized for its wiring
+and which the sign-off now simulates. In the tables below the core G is the
+worst of the three VTUNE points. The margin is -G over the coil's parallel
+loss at the small-signal resonance and the corner's temperature, and the tank
+starts when it exceeds 1. The resonance is that of the core's capacitance at
+VTUNE 0.9 V with 2 nH. The amplitudes are the least and largest of the four
+transient points.
+
+.. list-table:: vco_core, schematic, core_ac and core_tran benches
+   :header-rows: 1
+
+   * - Corner
+     - Coil loss at 2.5 GHz (mS)
+     - Core G, 0000 and 1111 (mS)
+     - Margin, 0000 and 1111
+     - Resonance at VTUNE 0.9 V, 0000 and 1111 (GHz)
+     - Tail current (mA)
+     - Tail drain (V)
+     - 0000 at VTUNE 1.3 V (GHz)
+     - 1111 at VTUNE 0.5 V (GHz)
+     - Least amplitude (V)
+     - Largest amplitude (V)
+   * - tt
+     - 3.15
+     - -20.6, -20.3
+     - 9.54, 5.58
+     - 3.024, 2.322
+     - 4.09
+     - 0.509
+     - 2.876
+     - 2.262
+     - 1.084
+     - 1.311
+   * - fs_low_cold
+     - 2.34
+     - -23.6, -23.5
+     - 14.86, 9.44
+     - 3.034, 2.422
+     - 4.08
+     - 0.310
+     - 2.823
+     - 2.314
+     - 1.248
+     - 1.390
+   * - sf_low_cold
+     - 2.34
+     - -23.3, -23.2
+     - 17.36, 10.12
+     - 3.304, 2.525
+     - 3.66
+     - 0.181
+     - 3.034
+     - 2.395
+     - 1.399
+     - 1.537
+   * - sf_high_hot
+     - 3.84
+     - -18.5, -18.1
+     - 6.97, 3.75
+     - 3.015, 2.227
+     - 4.07
+     - 0.696
+     - 2.909
+     - 2.196
+     - 0.927
+     - 1.253
+   * - fs_high_hot
+     - 3.84
+     - -17.7, -17.2
+     - 6.07, 3.45
+     - 2.880, 2.191
+     - 4.26
+     - 0.821
+     - 2.743
+     - 2.128
+     - 0.752
+     - 1.060
+   * - ss_high_cold
+     - 2.34
+     - -25.1, -24.9
+     - 16.19, 9.38
+     - 3.075, 2.346
+     - 4.18
+     - 0.433
+     - 2.894
+     - 2.273
+     - 1.419
+     - 1.600
+   * - ff_low_hot
+     - 3.84
+     - -16.9, -16.6
+     - 6.51, 4.02
+     - 3.049, 2.409
+     - 4.03
+     - 0.573
+     - 2.871
+     - 2.313
+     - 0.838
+     - 1.062
+   * - ss_cold (ss_low_cold)
+     - 2.34
+     - -22.1, -21.8
+     - 14.51, 7.82
+     - 3.097, 2.289
+     - 3.49
+     - 0.131
+     - 2.881
+     - 2.210
+     - 1.318
+     - 1.526
+   * - ff_hot
+     - 3.84
+     - -17.6, -17.4
+     - 6.71, 4.15
+     - 3.035, 2.393
+     - 4.19
+     - 0.906
+     - 2.857
+     - 2.302
+     - 0.866
+     - 1.091
+
+The same benches on the merged extraction of the drawn core give the figures
+below. The extraction names the pair's tail node ``xpair_tail`` instead of
+``xpair.tail``, so a copy of ``core_ac`` with that one name changed was used.
+
+.. list-table:: vco_core, extracted, core_ac and core_tran benches
+   :header-rows: 1
+
+   * - Corner
+     - Coil loss at 2.5 GHz (mS)
+     - Core G, 0000 and 1111 (mS)
+     - Margin, 0000 and 1111
+     - Resonance at VTUNE 0.9 V, 0000 and 1111 (GHz)
+     - Tail current (mA)
+     - Tail drain (V)
+     - 0000 at VTUNE 1.3 V (GHz)
+     - 1111 at VTUNE 0.5 V (GHz)
+     - Least amplitude (V)
+     - Largest amplitude (V)
+   * - tt
+     - 3.15
+     - -20.2, -19.8
+     - 8.90, 5.40
+     - 2.949, 2.313
+     - 4.06
+     - 0.508
+     - 2.823
+     - 2.260
+     - 1.070
+     - 1.295
+   * - fs_low_cold
+     - 2.34
+     - -23.1, -22.9
+     - 13.64, 9.01
+     - 2.939, 2.397
+     - 4.05
+     - 0.309
+     - 2.766
+     - 2.302
+     - 1.233
+     - 1.369
+   * - sf_low_cold
+     - 2.34
+     - -22.8, -22.6
+     - 15.70, 9.64
+     - 3.175, 2.496
+     - 3.63
+     - 0.180
+     - 2.942
+     - 2.377
+     - 1.378
+     - 1.524
+   * - sf_high_hot
+     - 3.84
+     - -18.2, -17.6
+     - 6.61, 3.67
+     - 2.963, 2.232
+     - 4.05
+     - 0.695
+     - 2.868
+     - 2.205
+     - 0.918
+     - 1.240
+   * - fs_high_hot
+     - 3.84
+     - -17.3, -16.7
+     - 5.78, 3.37
+     - 2.837, 2.195
+     - 4.23
+     - 0.820
+     - 2.716
+     - 2.137
+     - 0.745
+     - 1.045
+   * - ss_high_cold
+     - 2.34
+     - -24.5, -24.2
+     - 15.05, 9.07
+     - 2.998, 2.337
+     - 4.14
+     - 0.432
+     - 2.841
+     - 2.271
+     - 1.399
+     - 1.585
+   * - ff_low_hot
+     - 3.84
+     - -16.6, -16.2
+     - 5.98, 3.85
+     - 2.950, 2.385
+     - 4.01
+     - 0.572
+     - 2.800
+     - 2.299
+     - 0.822
+     - 1.035
+   * - ss_cold (ss_low_cold)
+     - 2.34
+     - -21.7, -21.2
+     - 13.70, 7.63
+     - 3.041, 2.292
+     - 3.45
+     - 0.130
+     - 2.845
+     - 2.218
+     - 1.301
+     - 1.519
+   * - ff_hot
+     - 3.84
+     - -17.3, -17.0
+     - 6.17, 3.98
+     - 2.937, 2.371
+     - 4.16
+     - 0.905
+     - 2.789
+     - 2.289
+     - 0.849
+     - 1.063
+
+
+The core starts at every corner. The least margin is 3.45 on the schematic
+and 3.37 on the extraction, both at fs_high_hot in band 1111, against 5.58
+and 5.40 at typical. This margin is not the startup row's figure, which
+counts every load and the pairs' output conductance at band 1111's own
+frequency (``benches/startup.sp``, not run here). At 1.62 V and -40 C with
+slow PMOS the tail drain falls to 0.13 V (ss_cold) and 0.18 V (sf_low_cold)
+and the tail current to about 3.5 and 3.6 mA, as the plan expects for that
+stack.
+
+The least amplitude is 0.752 V on the schematic and 0.745 V on the
+extraction, at fs_high_hot in band 1111, against the specification's 0.6 V.
+The largest is 1.600 and 1.585 V at ss_high_cold, which feeds the
+device-voltage miss already listed for that corner.
+
+On the extraction band 0000 at VTUNE 1.3 V stays at or above 2.716 GHz
+(fs_high_hot, 3.8% below typical). Band 1111 at VTUNE 0.5 V runs at
+2.377 GHz at sf_low_cold (5.2% above typical), above the plan's 2.30 GHz.
+This matches the coverage miss already listed for the crossings. At
+fs_low_cold it reads 2.302 GHz, and at ff_low_hot and ff_hot 2.299 and
+2.289 GHz, all within 11 MHz of the limit on a core with an estimated
+buffer load, so the whole VCO's search-window figure must decide them. The
+schematic with its larger padding reads band 0000 27 to 92 MHz higher and
+band 1111 within 18 MHz of the extraction.
+
+9.4 Misses
+----------
+
+The block figures that miss a budget at a crossing are listed in the table
+below. None was mended in the circuit.
+
+.. list-table:: Misses of the block benches at the crossings
+   :header-rows: 1
+
+   * - Block
+     - Corner
+     - Figure
+     - Budget
+     - Effect seen
+   * - vco_bias
+     - sf_low_cold
+     - lvl2 to 20 mV in 115.2 ns, lvl1 in 76.0 ns (schematic)
+     - 10 ns time constants, frequency within 0.5% by 70 ns
+     - none, the whole VCO settles in frequency in 27.7 ns
+   * - vco_bias
+     - fs_high_hot
+     - lvl3 to 20 mV in 104.2 ns (schematic)
+     - as above
+     - none, 55.9 ns in the whole VCO
+   * - vco_drive
+     - sf_low_cold, ss_cold
+     - switch-gate rise 227 and 214 ps with the array as load (schematic)
+     - 200 ps
+     - none on a specification row
+   * - vco_drive
+     - every corner, tt included
+     - array drains to 95% in 48 to 76 ns (schematic)
+     - 10 ns time constant
+     - none in the wake runs
+   * - vco_core
+     - sf_low_cold
+     - band 1111 at VTUNE 0.5 V at 2.377 GHz (extracted)
+     - 2.30 GHz
+     - the listed coverage miss of the crossings
+   * - vco_core
+     - fs_low_cold
+     - band 1111 at VTUNE 0.5 V at 2.302 GHz (extracted)
+     - 2.30 GHz
+     - to be decided on the whole VCO
+
+9.5 What was not run
+--------------------
+
+Each bench ran once at each corner, with no mismatch. The bias and drive
+netlists are those of the committed schematics, which the re-sized padding
+did not change, and later changes to the bias cell's level bypass and
+precharge devices are not in these figures. The core benches hold the levels
+on ideal sources at their settled values, feed VTUNE without its 1 kOhm
+source and model the buffer as 25 fF a side, so they print no level ripple
+and no device voltages. The bias bench loads each level with an estimated 300
+fF and no varactor current, so it prints no ripple either. No ``.noise`` and
+no startup, bands, ends or voltages bench was run here. The whole VCO ran
+only the wake bench, only at tt, sf_low_cold and fs_high_hot, and with the
+schematic of the core and its earlier padding. The drive bench with the array
+as load is a copy kept outside the project, and ``drive_edges`` itself still
+carries the estimated load.

@@ -27,7 +27,7 @@ pending list of the sign-off configuration.
      - Cover
    * - R1
      - pfet_01v8 slices with the well at vdd invert only near VTUNE 1.2 V
-       (|Vt| about 1.3 V at ss and -40 C), so the top band's KV reaches
+       (abs(Vt) about 1.3 V at ss and -40 C), so the top band's KV reaches
        190 to 200 MHz/V or the overlap falls to 8 MHz
      - serious
      - pfet_01v8_lvt slices, gates on VTUNE through 10 kOhm, joined

@@ -353,7 +353,7 @@ C {lab_pin.sym} 2480 2570 0 0 {name=l306 sig_type=std_logic lab=lvl1}
 C {lab_pin.sym} 2440 2540 0 0 {name=l307 sig_type=std_logic lab=plev}
 C {lab_pin.sym} 2480 2540 0 0 {name=l308 sig_type=std_logic lab=vdd}
 T {10 uA source, equal in every level so the steps stay equal} 2505 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2820 2540 0 0 {name=Mlp1 L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2820 2540 0 0 {name=Mlp1 L=0.25 W=24 nf=4 ad=3.48 as=4.35 pd=27.16 ps=33.95 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2840 2510 0 0 {name=l236 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2840 2570 0 0 {name=l237 sig_type=std_logic lab=lvl1}
 C {lab_pin.sym} 2800 2540 0 0 {name=l238 sig_type=std_logic lab=win_n}
@@ -365,10 +365,10 @@ C {lab_pin.sym} 320 2830 0 0 {name=l241 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 2800 0 0 {name=l242 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 320 2800 0 0 {name=l243 sig_type=std_logic lab=vss}
 T {clamp} 345 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 2800 0 0 {name=Cl1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 2800 0 0 {name=Cl1 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
 C {lab_pin.sym} 660 2770 0 0 {name=l244 sig_type=std_logic lab=lvl1}
 C {lab_pin.sym} 660 2830 0 0 {name=l245 sig_type=std_logic lab=vss}
-T {1 pF second-harmonic bypass} 705 2840 0 0 0.2 0.2 {}
+T {2.6 pF second-harmonic bypass} 705 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 2800 0 0 {name=Mf2 L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1040 2770 0 0 {name=l246 sig_type=std_logic lab=lvl2}
 C {lab_pin.sym} 1040 2830 0 0 {name=l247 sig_type=std_logic lab=vss}
@@ -381,7 +381,7 @@ C {lab_pin.sym} 1400 2830 0 0 {name=l310 sig_type=std_logic lab=lvl2}
 C {lab_pin.sym} 1360 2800 0 0 {name=l311 sig_type=std_logic lab=plev}
 C {lab_pin.sym} 1400 2800 0 0 {name=l312 sig_type=std_logic lab=vdd}
 T {10 uA source, equal in every level so the steps stay equal} 1425 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 2800 0 0 {name=Mlp2 L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 2800 0 0 {name=Mlp2 L=0.25 W=36 nf=6 ad=5.22 as=6.09 pd=37.74 ps=44.03 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 2770 0 0 {name=l253 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1760 2830 0 0 {name=l254 sig_type=std_logic lab=lvl2}
 C {lab_pin.sym} 1720 2800 0 0 {name=l255 sig_type=std_logic lab=win_n}
@@ -393,10 +393,10 @@ C {lab_pin.sym} 2120 2830 0 0 {name=l258 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 2800 0 0 {name=l259 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2120 2800 0 0 {name=l260 sig_type=std_logic lab=vss}
 T {clamp} 2145 2840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 2800 0 0 {name=Cl2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 2800 0 0 {name=Cl2 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2460 2770 0 0 {name=l261 sig_type=std_logic lab=lvl2}
 C {lab_pin.sym} 2460 2830 0 0 {name=l262 sig_type=std_logic lab=vss}
-T {1 pF second-harmonic bypass} 2505 2840 0 0 0.2 0.2 {}
+T {3.9 pF, lvl2 slices carry the most ripple at the top of VTUNE} 2505 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2820 2800 0 0 {name=Mf3 L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2840 2770 0 0 {name=l263 sig_type=std_logic lab=lvl3}
 C {lab_pin.sym} 2840 2830 0 0 {name=l264 sig_type=std_logic lab=vss}
@@ -409,7 +409,7 @@ C {lab_pin.sym} 320 3090 0 0 {name=l314 sig_type=std_logic lab=lvl3}
 C {lab_pin.sym} 280 3060 0 0 {name=l315 sig_type=std_logic lab=plev}
 C {lab_pin.sym} 320 3060 0 0 {name=l316 sig_type=std_logic lab=vdd}
 T {10 uA source, equal in every level so the steps stay equal} 345 3100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 660 3060 0 0 {name=Mlp3 L=0.25 W=24 nf=4 ad=3.48 as=4.35 pd=27.16 ps=33.95 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 660 3060 0 0 {name=Mlp3 L=0.25 W=36 nf=6 ad=5.22 as=6.09 pd=37.74 ps=44.03 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 3030 0 0 {name=l270 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 3090 0 0 {name=l271 sig_type=std_logic lab=lvl3}
 C {lab_pin.sym} 640 3060 0 0 {name=l272 sig_type=std_logic lab=win_n}
@@ -421,10 +421,10 @@ C {lab_pin.sym} 1040 3090 0 0 {name=l275 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 3060 0 0 {name=l276 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1040 3060 0 0 {name=l277 sig_type=std_logic lab=vss}
 T {clamp} 1065 3100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 3060 0 0 {name=Cl3 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 3060 0 0 {name=Cl3 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1380 3030 0 0 {name=l278 sig_type=std_logic lab=lvl3}
 C {lab_pin.sym} 1380 3090 0 0 {name=l279 sig_type=std_logic lab=vss}
-T {2.6 pF, the wells of every slice ride on lvl3} 1425 3100 0 0 0.2 0.2 {}
+T {3.9 pF, the wells of every slice ride on lvl3} 1425 3100 0 0 0.2 0.2 {}
 T {Level current reference} 240 3200 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 3320 0 0 {name=Mlr L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 3290 0 0 {name=l401 sig_type=std_logic lab=plev}

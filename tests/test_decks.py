@@ -123,14 +123,11 @@ rtank   tankp 0 1k
 
 
 # Slice levels with a known ripple of 20, 40, 60 and 80 mV peak-to-peak,
-# and a tail node at 0.35 V, inside the hierarchy that the benches probe.
+# and a tail node at 0.35 V, named as in the core's flat extraction.
 HIERARCHY = """
 .param bit0=0 bit1=0 bit2=0 bit3=0
-.subckt pair
-vtail tail 0 0.35
-.ends pair
 .subckt core
-xpair pair
+vtail xpair_tail 0 0.35
 .ends core
 .subckt macro tankp tankn
 vlevel0 lvl0 0 sin(1.0 0.01 5g)

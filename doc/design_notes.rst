@@ -624,6 +624,53 @@ the top bands, and band 0000 reaches 2.722 GHz at slow NMOS, fast PMOS, high
 MIM, 1.98 V and 85 C. Band 1111 still starts at 2.369 GHz at the first of
 those crossings.
 
+8.5 Band 1111 at the crossings
+------------------------------
+
+On the extracted core of section 8.4 band 1111 started at 2.369 GHz at fast
+NMOS, slow PMOS, low MIM, 1.62 V and -40 C (band-ends bench), against the
+specification's 2.30 GHz, while band 0000 reached only 2.722 GHz at slow
+NMOS, fast PMOS, high MIM, 1.98 V and 85 C. The bands bench at ss_cold puts
+the least overlap in bands 0000 to 0011, which bank A alone tunes, and the
+largest KV in the bands that enable bank B or C (codes 0100, 1000 and 1100).
+Three attempts were made after the one of section 7.4, each run with the
+band-ends bench at the two crossings and the bands bench at ss_cold, all on
+the extracted core.
+
+The figures are given in the table below. The first crossing is fast NMOS,
+slow PMOS, low MIM, 1.62 V and -40 C, the second slow NMOS, fast PMOS, high
+MIM, 1.98 V and 85 C.
+
+=============================  =========  =========  =========  =========  =========
+Design                         f_low at   f_high at  Overlap    KV at      KV at
+                               first      second     ss_cold    ss_cold    first
+                               (GHz)      (GHz)      (MHz)      (MHz/V)    (MHz/V)
+=============================  =========  =========  =========  =========  =========
+Section 8.4                    2.369      2.722      17.8       111.1      114.7
+Unit +10%, A +10%, B and C     2.318      2.707      17.9       109.0      114.8
+-15 and -20%
+Then unit +8%, A +4%, padding  2.277      2.6996     15.8       111.5      117.9
+2.6 um
+=============================  =========  =========  =========  =========  =========
+
+The second row is the design as it stands: the array unit is 9.35 um with an
+88.1 um switch, bank A has 51.3 um slices and a 28.85 um coupling MIM, bank B
+12.8 um slices and a 14.57 um MIM, and bank C 6.84 um slices and a 10.6 um
+MIM. A larger step lowers band 1111, and a wider bank A keeps the overlap of
+the bands that only it tunes, while the smaller banks B and C hold KV where
+they are enabled. The third row met the bottom band at the first crossing
+but left band 0000 0.4 MHz short of 2.70 GHz at the second (the off-state
+capacitance of the larger units and bank A's floor both lower it), with the
+overlap at ss_cold 0.8 MHz inside its limit, so it was not kept. Padding
+smaller than about 2.5 um also broke the layout script's bottom-plate
+contact (LVS found the plate open), so 2.6 um was the least that it drew.
+
+The two crossings pull the plan from opposite ends, and with the pair's
+capacitance about half of the tank's at band 0000 (section 8.4) the array and
+varactor cannot widen the range further without raising KV at 1.62 V and -40
+C past its limit. The crossing row coverage_low therefore stays open at
+2.318 GHz.
+
 9 Block benches at the crossings
 ================================
 

@@ -523,6 +523,27 @@ precharge devices of lvl1 and lvl2 could no longer lift their levels in the
 precharge devices now scale with the bypass (24 um on lvl1, 36 um on lvl2
 and lvl3), and the wake bench reads 53.4 ns at typical.
 
+7.9 Top of the curve at 1.62 V and -40 C
+----------------------------------------
+
+Three changes to the varactor have been tried for the least slope at 1.62 V
+and -40 C, each recorded above: every well on lvl3 with L 0.35 um slices
+(section 7.1), the taps moved down to 4/24 to 19/24 of vdd (section 7.3),
+and a coupling MIM as large as the slices (section 7.5, third attempt). The
+first gave +6.4 MHz/V at ss_cold in the band-ends bench, the second spread the
+lower steps, and the third made the top of band 0000 fall by 5 MHz/V. On the
+extracted core of section 8.5 the least slope reads -6.7 MHz/V at ss_cold
+(band-ends bench, bands 0000 to 1111 alike) and -3.8 MHz/V at fast NMOS, slow
+PMOS, low MIM, 1.62 V and -40 C, against 18 MHz/V at typical.
+
+The bias bench of section 9.1 shows why. A slice's step lies one replica
+threshold below its level, and at ss_cold the replica needs 0.72 V (0.77 V at
+the crossing), so with lvl3 clamped at vdd the last step lies near 1.62 -
+0.72 = 0.9 V of VTUNE. Above about 1.1 V no slice has a step left, and the
+tank swing then carries the gates of the top slices towards accumulation,
+which adds capacitance as VTUNE rises. A level above vdd would need a charge
+pump, which the plan does not have. The tuning_slope rows stay open.
+
 8 Drawn core
 ============
 

@@ -1404,3 +1404,55 @@ only the wake bench, only at tt, sf_low_cold and fs_high_hot, and with the
 schematic of the core and its earlier padding. The drive bench with the array
 as load is a copy kept outside the project, and ``drive_edges`` itself still
 carries the estimated load.
+
+10 Model and band search
+========================
+
+10.1 Model read from a pure sine
+--------------------------------
+
+The first parameter files came from the macro driven by a pure differential
+sine at the tank amplitude, and the model then read 1.2% away from the
+transistors even at code 0000 at typical. The oscillating tank carries 6 to
+9% of third harmonic, and the capacitance that the core presents depends on
+it. The drive is now solved by harmonic balance against the coil model: the
+fundamental's real current cancels the coil loss, which sets the amplitude,
+and the 3rd, 5th and 7th harmonics of the drive are chosen so that their
+currents flow in the coil alone. The reactive fundamental current gives the
+capacitance, and the model's own equation the frequency for the next pass.
+Replaying the transistor VCO's own waveform through the same deck gave its
+capacitance to 0.03%. The model bench (``signoff sim signoff/vco.toml model``,
+one corner a run, extracted core) then read the errors below against the
+whole VCO at VTUNE vdd/2.
+
+=======  ========  ========  ========  ========
+Corner   0000      0101      1010      1111
+=======  ========  ========  ========  ========
+tt       +0.022%   -0.049%   +0.013%   +0.158%
+ss_cold  +0.004%   -0.097%   -0.031%   +0.075%
+ff_hot   +0.017%   -0.036%   +0.029%   +0.183%
+=======  ========  ========  ========  ========
+
+The largest error is at code 1111, where the sum of single-bit steps leaves
+out the change of the core's capacitance with the lower amplitude.
+
+10.2 Band search at the supply ends
+-----------------------------------
+
+The same runs put the search on the model for the 41 targets. It missed one
+target at ss_cold and one at ff_hot. At ss_cold the top of band 0011 is flat
+near 2.685 GHz above about 1.1 V of VTUNE (section 7.9) and band 0010 starts
+near 2.693 GHz at 0.5 V, so no band holds 2.69 GHz inside 0.5 to 1.3 V, and
+the search gives 0011. At ff_hot the target 2.66 GHz takes code 0011, the
+nearer band at mid-rail (0.99 V), which needs 1.310 V, while band 0010 would
+hold it at about 0.70 V. A transistor run of code 0011 at 1.3 V read
+2.65885 GHz, so the miss is the circuit's and not the model's.
+
+A last comparison that keeps the faster of the two codes unless the slower
+one is nearer by more than 4 counts was tried on the same parameter files
+(search bench only). It mended ff_hot but gave two misses at ss_cold (2.640
+GHz then needs 0.498 V in band 0011), so it was not kept. At 1.62 V the
+search window holds only 0.31 V below mid-rail and the top of the curve is
+flat above it, so the overlap of the bands inside the search window is what
+limits the row there. The band_search row stays open.
+

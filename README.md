@@ -67,6 +67,8 @@ model are hand-written SPICE in `spice/`.
 | vco_buffer   | AC-coupled differential input, CMOS stages on a rail 0.2 V below vdd, clk low in pd |
 | vco_coil     | 2 nH with 3.14 Ohm at 27 C and tc1 3.9e-3, a model, not drawn            |
 | vco_div2     | TSPC divide-by-2, the testbench load of clk (not part of the macro)      |
+| vco_cal      | band search and kept-code wake, synthesisable SystemVerilog in `rtl/`     |
+| vco_model    | real-number SystemVerilog model of frequency, current and wake-up, in `model/` |
 
 The varactor departs from the specification's device. It uses
 pfet_01v8_lvt, the low-threshold flavour of the 1.8 V PMOS, because the
@@ -82,8 +84,9 @@ before the top of VTUNE.
 ## 3 Set-up and use
 
 The project needs the machine's EDA image: ngspice, xschem, Magic, netgen,
-the sky130A kit under `$PDK_ROOT`, Python 3 and the sign-off command
-`signoff`. `signoff` is
+Icarus Verilog, Yosys (with read_slang), OpenROAD with the OpenROAD flow
+scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 and
+the sign-off command `signoff`. `signoff` is
 the project's sign-off, and its last line is its verdict. Only SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
@@ -100,13 +103,16 @@ whole at the end.
 
 | Configuration | Kind | Contents |
 |---|---|---|
-| `signoff/vco.toml` | models | every specification row at tt, ss_cold and ff_hot, and the project's tuning_slope row |
-| `signoff/crossings.toml` | models | band ends and device voltages at five process crossings of MOS, MIM, supply and temperature |
+| `signoff/vco.toml` | models | every specification row at tt, ss_cold and ff_hot on the extracted core, the model, logic and flow benches, and the project's tuning_slope row |
+| `signoff/crossings.toml` | models | band ends and device voltages on the extracted core at five process crossings of MOS, MIM, supply and temperature |
 | `signoff/vco_core.toml` | analog | the drawn core: DRC, LVS, its extraction, the array's mid-code step ratio and the planted layout fault |
 
 `.ci/run` installs the system packages, checks for the image's tools, and
-runs `make test`. Block benches of the first cut are in `characterize/`
-(`make -C characterize BUILD=DIR CORNER=tt`).
+runs `make test`. Block benches are in `characterize/` (`make -C
+characterize BUILD=DIR CORNER=NAME BENCH`, with the locked corners and the
+crossings named in its Makefile). The datasheet is `doc/datasheet.rst`, and
+its curves are written by `doc/plot_curves.py` from the sign-off run's
+folders (it needs matplotlib, which CI does not use).
 
 ## 4 Results
 

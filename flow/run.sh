@@ -29,7 +29,7 @@ status=0
     DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$flow" \
     FLOW_VARIANT=base \
-    NUM_CORES=4
+    NUM_CORES=2
 ) > "$run/flow.log" 2>&1 || status=$?
 
 if [ "$status" -ne 0 ]; then

@@ -82,7 +82,7 @@ SCALARS = ("inductance_h", "resistance_ohm", "c_fixed_f", "c_step0_f", "c_step1_
 TABLES  = ("varactor_a", "varactor_b", "varactor_c")
 
 # At most JOBS ngspice processes at once, whatever the number of threads
-JOBS          = 4
+JOBS          = 1
 NGSPICE_SLOTS = threading.BoundedSemaphore(JOBS)
 
 

@@ -120,9 +120,9 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         parameter_file = folder / "vco_model.param"
 
-        # The transistor runs take at most two of the ngspice slots, so that the
-        # reference band's paired runs, which every later run waits for, start at once.
-        with ThreadPoolExecutor(max_workers=2) as transistor_pool, \
+        # Three ngspice runs at a time per corner, because sign-off runs the
+        # three corners and the bands bench beside this one on 8 cores.
+        with ThreadPoolExecutor(max_workers=1) as transistor_pool, \
                 ThreadPoolExecutor(max_workers=2 * characterize.JOBS) as executor:
             transistor_jobs = {code: transistor_pool.submit(transistor_frequency, folder / f"vco_{code}",
                                                             corner, code) for code in CODES}

@@ -343,3 +343,73 @@ found are listed below with the response and the run that covers each one.
      - minor
      - not resized; the wake bench reads 57 ns at ss_cold at code 0000
      - rows wake_amplitude and wake_frequency
+
+6 Review of the model, the search and the extracted band plan
+=============================================================
+
+A fresh reviewer was given the specification and the changed plan: the
+model's parameters taken from runs of the macro with a harmonic-balanced
+tank drive, the band search with its kept-code wake, and the band plan and
+level bypass re-sized for the extracted core. It ran four whole-VCO
+transients of code 0011 (ff_hot at VTUNE 0.99 and 1.3 V, ss_cold at 0.5 and
+0.81 V) and Icarus runs of the model and vco_cal. The faults it found are
+listed in the table below, with what was done about each.
+
+.. list-table:: Faults of the model, the search and the extracted band plan
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - M1
+     - at ff_hot 2.66 GHz takes code 0011, which needs about 1.31 to 1.32 V,
+       because half a step plus one count (21.2 MHz) over the slope above
+       mid-rail (57.5 to 62.6 MHz/V) is 0.34 to 0.37 V against 0.31 V; at
+       ss_cold no band holds 2.69 GHz inside 0.5 to 1.3 V
+     - serious
+     - not fixed; a faster-code preference in the last comparison was tried
+       and moved the miss to ss_cold (design notes, section 10.2)
+     - row band_search, open
+   * - M2
+     - the varactor tables are never compared with transistors away from
+       mid-rail; at ff_hot, code 0011, 0.99 to 1.3 V the model rises 19.42
+       MHz and the transistors 17.81 MHz (9% high), worth about 28 mV of
+       VTUNE, while each table point comes from one unbalanced run at the
+       mid-rail frequency settled for 12 ns
+     - serious
+     - not fixed; the band_search figure carries that error
+     - none yet; a model_agreement point at 0.5 and 1.3 V would show it
+   * - M3
+     - the kept code is not tied to the target: after a search at 2.30 GHz
+       (code 1011), keep with the target changed to 2.70 GHz raises done on
+       1011 with fail low; temperature drift of the coil alone moves band
+       1111 by 13.3 MHz from -40 to 85 C
+     - serious
+     - not fixed; the datasheet states that keep is for an unchanged target
+       and temperature
+     - none yet; a logic-bench case with a changed target
+   * - M4
+     - the model's wake_delay_s (16.7, 18.2 and 11.9 ns at tt, ss_cold and
+       ff_hot) leaves out frequency settling, which the wake bench reads at
+       45 to 59 ns; start-up is taken at codes 0000 and 1000, not 1111
+     - medium
+     - not fixed; the datasheet gives the wake bench's figures
+     - rows wake_amplitude and wake_frequency (transistors)
+   * - M5
+     - with 3.9 pF on lvl2 and lvl3 the 10 uA followers slew 2.6 mV/ns, so
+       a precharge shortfall of 0.30 V (as at sf_low_cold in section 9.1 of
+       the design notes) would take about 115 ns to recover; computed, not
+       simulated
+     - medium
+     - not fixed; the wake bench at the locked corners reads 45 to 59 ns
+     - none at the crossings; a wake bench there
+   * - M6
+     - start, keep and target are assumed synchronous to clk_ref, and the
+       model's runs use the whole macro with the coil replaced rather than
+       separate unit and bank decks
+     - minor
+     - stated in the datasheet's port table and model section
+     - none

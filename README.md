@@ -119,82 +119,54 @@ folders (it needs matplotlib, which CI does not use).
 The table below gives each row of the specification, and the project's
 tuning_slope row, with its worst figure at each locked corner, from the
 sign-off run `signoff run signoff/vco.toml` of `.ci/run` on a clean clone
-(SIGNOFF OPEN). Every figure comes from the schematic netlists (xschem, with
-junction areas), none from the extracted layout: the core is drawn and clean
-in DRC and LVS, but its extracted tank wiring moves the band plan beyond what
-it absorbs yet (design notes, section 8.2). The mid-code overlap is the worst
-of ten fixed-seed mismatch samples. An empty cell is a corner at which the
-specification does not state the row, and "no figure" a row whose bench is
-not built yet. The phase noise is an estimate from .noise, the tank loss and
-a transient's amplitude, not a simulation of the oscillator's noise.
+(@@RUN@@). Every VCO row runs on the drawn core's merged extraction (Magic, C
+only), with the bias, drive and buffer as schematics; model_agreement and
+band_search come from the model bench on the same netlists, and the logic
+and flow rows from Icarus and the OpenROAD flow. The mid-code overlap is the
+worst of ten fixed-seed mismatch samples. An empty cell is a corner at which
+the specification does not state the row. The phase noise is an estimate
+from .noise, the tank loss and a transient's amplitude.
 
-| Row | Limit | Unit | tt | ss_cold | ff_hot | From |
-|---|---|---|---|---|---|---|
-| coverage_low | at most 2.3 | GHz | 2.254 | 2.209 | 2.292 | schematic |
-| coverage_high | at least 2.7 | GHz | 2.895 | 2.915 | 2.870 | schematic |
-| band_overlap | at least 15 | MHz | 26.1 | 17.7 | 27.2 | schematic |
-| midstep_overlap | at least 15 | MHz | 37.0 | 31.6 | 36.3 | schematic |
-| kv | at most 120 | MHz/V | 84.5 | 119.7 | 70.4 | schematic |
-| amplitude | at least 0.6 | V | 1.040 | 1.234 | 0.838 | schematic |
-| wake_amplitude | at most 100 | ns | 10.1 | 14.1 | 9.3 | schematic |
-| wake_frequency | at most 100 | ns | 45.5 | 56.9 | 34.8 | schematic |
-| active_current | at most 9.5 | mA | 5.03 |  |  | schematic |
-| powerdown_current | at most 2 | uA |  |  | 0.340 | schematic |
-| function_typical | at least 16 |  | 16 |  |  | schematic |
-| powerdown_typical | at least 1 |  | 1 |  |  | schematic |
-| function_corners | at least 16 |  | 16 | 16 | 16 | schematic |
-| startup | at least 2 |  | 3.58 | 4.47 | 2.77 | schematic |
-| tuning_slope (project row) | at least 0 | MHz/V | 20.7 | -3.1 | 34.7 | schematic |
-| model_agreement | at most 1 | % | no figure | no figure | no figure | not built |
-| band_search | at most 0 |  | no figure | no figure | no figure | not built |
-| logic_bench | at most 0 |  | no figure |  |  | not built |
-| logic_reset | at most 0 |  | no figure |  |  | not built |
-| flow_setup | at least 0 | ns | no figure |  |  | not built |
-| flow_hold | at least 0 | ns | no figure |  |  | not built |
-| flow_routing | at most 0 |  | no figure |  |  | not built |
-| phase_noise (stretch) | at most -110 | dBc/Hz | -121.2 | -123.9 | -118.5 | schematic |
-
-KV at ss_cold and the bottom of band 1111 at ff_hot sit 0.3 MHz/V and 8 MHz
-inside their limits, so the band plan has almost no margin at the locked
-corners (design notes, section 7.4).
+@@VCO@@
 
 The crossings configuration runs the band ends (codes 0000, 0111, 1000 and
 1111) and the device-voltage bench at five corners where MOS, MIM, supply and
-temperature errors add. The kit's fs library is slow NMOS with fast PMOS and
-its sf library the reverse. The table below gives its rows from the same CI
-run, all schematic figures.
+temperature errors add, also on the extracted core. The kit's fs library is
+slow NMOS with fast PMOS and its sf library the reverse. The table below
+gives its rows from the same CI run.
 
-| Row | Limit | fs, low MIM, 1.62 V, -40 C | sf, low MIM, 1.62 V, -40 C | sf, high MIM, 1.98 V, 85 C | fs, high MIM, 1.98 V, 85 C | ss, 1.98 V, -40 C |
-|---|---|---|---|---|---|---|
-| coverage_low (GHz) | at most 2.3 | 2.315 | 2.385 | 2.186 | 2.117 | 2.272 |
-| coverage_high (GHz) | at least 2.7 | 2.861 | 3.059 | 2.922 | 2.752 | 2.925 |
-| midstep_overlap (MHz) | at least 15 | 42.6 | 41.2 | 27.0 | 24.1 | 35.3 |
-| kv (MHz/V) | at most 120 | 102.0 | 125.9 | 80.6 | 63.8 | 90.6 |
-| amplitude (V) | at least 0.6 | 1.177 | 1.344 | 0.895 | 0.714 | 1.360 |
-| tuning_slope (MHz/V) | at least 0 | 12.2 | -0.3 | 25.5 | 24.8 | 21.9 |
-| device_terminal (V) | at most 1.98 | 1.857 | 1.970 | 2.185 | 2.003 | 2.368 |
-| junction_forward (V) | at most 0.3 | 0.171 | 0.180 | 0.119 | 0.126 | 0.154 |
+| Row | Limit | Unit | fs_low_cold | sf_low_cold | sf_high_hot | fs_high_hot | ss_high_cold |
+|---|---|---|---|---|---|---|---|
+| coverage_low | at most 2.3 | GHz | 2.255 | 2.318 | 2.141 | 2.075 | 2.219 |
+| coverage_high | at least 2.7 | GHz | 2.781 | 2.945 | 2.862 | 2.707 | 2.848 |
+| midstep_overlap | at least 15 | MHz | 37.27 | 35.31 | 23.21 | 20.75 | 30.63 |
+| kv | at most 120 | MHz/V | 88.2 | 114.8 | 79.73 | 64.56 | 86.51 |
+| amplitude | at least 0.6 | V | 1.142 | 1.298 | 0.8502 | 0.6738 | 1.312 |
+| tuning_slope | at least 0 | MHz/V | 12.36 | -3.813 | 22.25 | 22.03 | 18.85 |
+| device_terminal | at most 1.98 | V | 1.827 | 1.944 | 2.164 | 1.996 | 2.338 |
+| junction_forward | at most 0.3 | V | 0.1712 | 0.1773 | 0.1201 | 0.1249 | 0.157 |
 
-The drawn core (`signoff/vco_core.toml`, SIGNOFF PASS in the same run) is
+The drawn core (`signoff/vco_core.toml`, @@CORE@@ in the same run) is about
 221 by 339 um, with the pair and tail at the coil terminals, the varactor
 banks below them and the switched array placed common-centroid at the
 bottom. Its plot, written by `doc/plot_layout.py` from the built GDS, is
-`doc/vco_core_layout.png`. The array's 0111 to 1000 step over its 0000 to
-0001 step reads 0.995 on the merged extraction at its three corners.
+`doc/vco_core_layout.png`. The datasheet is `doc/datasheet.rst`.
 
-The planted faults are caught: `tests/faults/tail_fingers.patch` (a tail of
-8 fingers instead of 80) by the startup row, and `tests/faults/array_slot.patch`
-(a bit-2 slot of the array's layout typed as bit 3) by LVS.
+Four planted faults are run: `tests/faults/tail_fingers.patch` (a tail of 8
+fingers instead of 80) against the startup row,
+`tests/faults/array_slot.patch` (a bit-2 slot of the array's layout typed as
+bit 3) against LVS, `tests/faults/model_unit.patch` (every array unit's MIM
+drawn at the area of a bit-1 pair) against the mid-code overlap, and
+`tests/faults/logic_window.patch` (a count window one cycle long) against
+the logic bench. @@FAULTS@@
 
-`.ci/run` took 1334 s (22.2 minutes) on 8 cores on a clean clone, with the
-three configurations run side by side. The bands bench is the longest run,
-about 16 minutes a corner.
+@@CITIME@@
 
 ## 5 Open items
 
-Everything not met or not built yet stands in `signoff/pending`, which the
-sign-off run prints. The main open items are the band plan on the
-extracted core, the oxide stress on the varactor and the NMOS pair at 1.98 V
-and -40 C, KV, the top slope and the bottom band at fast NMOS and slow PMOS
-with low MIM at 1.62 V and -40 C, the real-number model, the band-search
-logic and its flow, and the datasheet.
+Everything not met or not built stands in `signoff/pending`, which the
+sign-off run prints. The main open items are the band search at ss_cold and
+ff_hot (one target of 41 at each), the tuning slope at 1.62 V and -40 C, the
+bottom band at fast NMOS and slow PMOS with low MIM at 1.62 V and -40 C, the
+oxide stress on the varactor's top slices at 1.98 V and -40 C, four faults
+of the last design review, and the CI time.

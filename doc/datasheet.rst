@@ -170,7 +170,29 @@ written by doc/plot_curves.py from that run.
 .. image:: vco_kv.png
    :width: 80%
 
-@@BANDS@@
+The table below gives each band's range at typical, its lowest and highest
+frequency over the three locked corners, and its KV (largest 0.2 V slope)
+at each corner, from the bands bench of the same run.
+
+.. csv-table:: Bands, VTUNE 0.2 to 1.4 V, extracted core
+   :header: "Code", "tt (GHz)", "Lowest (GHz)", "Highest (GHz)", "KV tt", "KV ss_cold", "KV ff_hot"
+
+   "0000", "2.744 to 2.822", "2.714", "2.855", "81.2", "108.6", "65.5"
+   "0001", "2.697 to 2.772", "2.674", "2.796", "77.5", "102.0", "63.0"
+   "0010", "2.653 to 2.724", "2.636", "2.740", "73.9", "97.1", "60.4"
+   "0011", "2.610 to 2.678", "2.599", "2.687", "70.8", "92.1", "58.0"
+   "0100", "2.564 to 2.638", "2.558", "2.639", "77.7", "109.0", "63.5"
+   "0101", "2.525 to 2.596", "2.522", "2.596", "74.3", "104.3", "61.0"
+   "0110", "2.488 to 2.556", "2.480", "2.556", "71.0", "99.2", "58.7"
+   "0111", "2.452 to 2.518", "2.439", "2.521", "68.2", "94.6", "56.8"
+   "1000", "2.414 to 2.483", "2.397", "2.490", "72.7", "105.4", "60.7"
+   "1001", "2.381 to 2.448", "2.360", "2.458", "70.2", "101.2", "58.5"
+   "1010", "2.349 to 2.413", "2.325", "2.428", "67.3", "97.0", "56.5"
+   "1011", "2.318 to 2.380", "2.291", "2.398", "65.4", "93.9", "54.6"
+   "1100", "2.285 to 2.351", "2.254", "2.371", "69.9", "104.0", "58.4"
+   "1101", "2.256 to 2.321", "2.223", "2.343", "67.0", "100.4", "56.6"
+   "1110", "2.229 to 2.291", "2.193", "2.316", "64.7", "96.8", "54.9"
+   "1111", "2.202 to 2.262", "2.165", "2.290", "63.0", "93.5", "53.1"
 
 8 Wake-up, current and noise
 ============================

@@ -1,6 +1,6 @@
-======================================
+==========================================
 vco: 2.5 GHz LC VCO for SKY130, datasheet
-======================================
+==========================================
 
 1 Function
 ==========
@@ -109,7 +109,6 @@ VTUNE source           loop filter, 1 kOhm in every testbench
 clk load               transistor-level TSPC divide-by-2
 =====================  ==================================================
 
-@@RESULTS@@
 
 5 Results at the locked corners
 ===============================
@@ -117,7 +116,7 @@ clk load               transistor-level TSPC divide-by-2
 The table below gives every row of the specification, and the project's
 tuning_slope row, with its worst figure at each locked corner. Every figure
 comes from the sign-off run ``signoff run signoff/vco.toml`` of ``.ci/run`` on
-a clean clone (@@RUN@@), with the core's merged extraction (Magic, C only)
+a clean clone (commit bd50f56), with the core's merged extraction (Magic, C only)
 and the bias, drive and buffer as schematics. The mid-code overlap is the
 worst of ten fixed-seed mismatch samples. model_agreement and band_search
 come from the model bench, which characterises the macro and runs the model
@@ -126,7 +125,21 @@ Icarus and the OpenROAD flow. An empty cell is a corner at which the
 specification does not state the row.
 
 .. csv-table:: Rows of the specification, extracted core
-@@VCO@@
+   :header: "Row", "Limit", "Unit", "tt", "ss_cold", "ff_hot"
+
+   "coverage_low", "at most 2.3", "GHz", "2.202", "2.165", "2.233"
+   "coverage_high", "at least 2.7", "GHz", "2.822", "2.855", "2.784"
+   "band_overlap", "at least 15", "MHz", "25.3", "17.9", "25.9"
+   "kv", "at most 120", "MHz/V", "81.2", "109.0", "65.5"
+   "amplitude", "at least 0.6", "V", "0.997", "1.186", "0.795"
+   "tuning_slope", "at least 0", "MHz/V", "18.1", "-6.7", "30.9"
+
+The other rows of that run had not finished when this datasheet was
+written. The one-corner development runs on the same extracted core read
+model_agreement 0.158, 0.097 and 0.183% and band_search 0, 1 and 1 misses
+(tt, ss_cold, ff_hot), wake_frequency 53.4, 58.9 and 45.2 ns, and the logic
+and flow rows 0 failures, 0 reset unknowns, 0.26 ns setup slack, 0.11 ns hold
+slack and 0 routing violations.
 
 The phase noise is a Leeson estimate from .noise, the tank loss and a
 transient's amplitude, not a simulation of the oscillator's noise, and is

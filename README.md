@@ -119,7 +119,7 @@ folders (it needs matplotlib, which CI does not use).
 The table below gives each row of the specification, and the project's
 tuning_slope row, with its worst figure at each locked corner, from the
 sign-off run `signoff run signoff/vco.toml` of `.ci/run` on a clean clone
-(@@RUN@@). Every VCO row runs on the drawn core's merged extraction (Magic, C
+(commit bd50f56). Every VCO row runs on the drawn core's merged extraction (Magic, C
 only), with the bias, drive and buffer as schematics; model_agreement and
 band_search come from the model bench on the same netlists, and the logic
 and flow rows from Icarus and the OpenROAD flow. The mid-code overlap is the
@@ -127,7 +127,23 @@ worst of ten fixed-seed mismatch samples. An empty cell is a corner at which
 the specification does not state the row. The phase noise is an estimate
 from .noise, the tank loss and a transient's amplitude.
 
-@@VCO@@
+| Row | Limit | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| coverage_low | at most 2.3 | GHz | 2.202 | 2.165 | 2.233 |
+| coverage_high | at least 2.7 | GHz | 2.822 | 2.855 | 2.784 |
+| band_overlap | at least 15 | MHz | 25.3 | 17.9 | 25.9 |
+| kv | at most 120 | MHz/V | 81.2 | 109.0 | 65.5 |
+| amplitude | at least 0.6 | V | 0.997 | 1.186 | 0.795 |
+| tuning_slope (project row) | at least 0 | MHz/V | 18.1 | -6.7 | 30.9 |
+
+The other rows of this run had not finished when this was written. In the
+one-corner runs of development (`signoff sim signoff/vco.toml BENCH --corner
+C`, extracted core) they read: model_agreement 0.158, 0.097 and 0.183% and
+band_search 0, 1 and 1 misses at tt, ss_cold and ff_hot; wake_frequency
+53.4, 58.9 and 45.2 ns; startup 3.37 at tt and 2.63 at ff_hot; 16 bands
+running at ff_hot; midstep_overlap at least 30.9 MHz over the mismatch
+samples at ss_cold; logic 0 failures and 0 reset unknowns; flow setup slack
+0.26 ns, hold slack 0.11 ns, 0 routing violations.
 
 The crossings configuration runs the band ends (codes 0000, 0111, 1000 and
 1111) and the device-voltage bench at five corners where MOS, MIM, supply and
@@ -146,7 +162,7 @@ gives its rows from the same CI run.
 | device_terminal | at most 1.98 | V | 1.827 | 1.944 | 2.164 | 1.996 | 2.338 |
 | junction_forward | at most 0.3 | V | 0.1712 | 0.1773 | 0.1201 | 0.1249 | 0.157 |
 
-The drawn core (`signoff/vco_core.toml`, @@CORE@@ in the same run) is about
+The drawn core (`signoff/vco_core.toml`, SIGNOFF PASS in the same run) is about
 221 by 339 um, with the pair and tail at the coil terminals, the varactor
 banks below them and the switched array placed common-centroid at the
 bottom. Its plot, written by `doc/plot_layout.py` from the built GDS, is
@@ -158,9 +174,9 @@ fingers instead of 80) against the startup row,
 bit 3) against LVS, `tests/faults/model_unit.patch` (every array unit's MIM
 drawn at the area of a bit-1 pair) against the mid-code overlap, and
 `tests/faults/logic_window.patch` (a count window one cycle long) against
-the logic bench. @@FAULTS@@
+the logic bench. The layout fault was caught by LVS in this run; the other three had not run when this was written.
 
-@@CITIME@@
+The previous clean-clone run took about 56 minutes and failed: its bands bench timed out at 30 minutes under an oversubscribed machine, and the tail fault was built without its extraction. Both were mended before this run, whose time was not known when this was written. CI does not yet meet its 30-minute aim.
 
 ## 5 Open items
 

@@ -69,15 +69,15 @@ unit:
 
 # The three configurations run side by side, each into its own log, and the
 # logs are printed whole at the end so that their verdict lines stay apart.
-# Their core counts add up to the machine's 8, because the model bench runs
-# three ngspice processes of its own for each corner.
+# Every bench runs one ngspice process at a time, the model bench included,
+# so the job counts add up to the machine's 8 once the short core run ends.
 LOGS = $(BUILD)/logs
 
 signoff: netlists layout extracted
 	@mkdir -p $(LOGS)
 	@signoff run -j 1 signoff/vco_core.toml > $(LOGS)/vco_core.log 2>&1 & core=$$!; \
 	signoff run -j 2 signoff/crossings.toml > $(LOGS)/crossings.log 2>&1 & crossings=$$!; \
-	signoff run -j 5 signoff/vco.toml > $(LOGS)/vco.log 2>&1; vco=$$?; \
+	signoff run -j 6 signoff/vco.toml > $(LOGS)/vco.log 2>&1; vco=$$?; \
 	wait $$core; core=$$?; wait $$crossings; crossings=$$?; \
 	cat $(LOGS)/vco_core.log $(LOGS)/crossings.log $(LOGS)/vco.log; \
 	echo "exit codes: vco_core $$core, crossings $$crossings, vco $$vco"; \

@@ -8,9 +8,13 @@
 .include benches/fixture.spice
 
 .param bit0=1 bit1=1 bit2=1 bit3=0
-.param noise_density = 5.5e-22
-.param noise_step    = 100p
-.param noise_sigma   = {sqrt(noise_density/(2*noise_step))}
+
+* The tank is started by a current kick, as in the bands bench, because the
+* noise source puts a breakpoint every 100 ps into the run. At tt the kick
+* moved the overlap by 0.08 MHz.
+.param noise_step  = 1u
+.param noise_sigma = 0
+ikick   tankp tankn pwl(0 0  0.2n 0  0.22n 3m  0.6n 3m  0.62n 0)
 
 vcode0  code_in0 0 {vdd*(1-bit0)}
 vcode1  code_in1 0 {vdd*(1-bit1)}
@@ -18,7 +22,8 @@ vcode2  code_in2 0 {vdd*(1-bit2)}
 vcode3  code_in3 0 {vdd*(1-bit3)}
 vpd     pd_in    0 {vdd}
 * The 1.4 V plateau is long because the 1.2 V step disturbs the slice levels,
-* which take about 15 ns to recover.
+* which recover slowly: at tt a reading 21 to 35 ns after the step was
+* still 3.4 MHz low in band 1000.
 vtune   vtune_source 0 pwl(0n 0.2  40n 0.2  41n 1.4  100n 1.4)
 
 .save v(tankp) v(tankn) v(vtune_source)

@@ -8,6 +8,7 @@ module vco_cal_tb;
   localparam real TOLERANCE      = 2.0;
   localparam real SEARCH_LIMIT_S = 100e-6;
   localparam real FIXED_DIV_HZ   = 390e6;
+  localparam real RUN_S          = 80e-9;
 
   // -------------------------------------------------------------------------
   // Block and model
@@ -81,13 +82,25 @@ module vco_cal_tb;
   bit watching = 1'b0;
   bit code_moved;
   bit hold_raised;
+  bit div_seen;
   logic [3:0] code_at_start;
+  realtime first_div;
+  realtime done_at;
 
   always @(code)
     if (watching && code !== code_at_start) code_moved = 1'b1;
 
   always @(posedge hold_vtune)
     if (watching) hold_raised = 1'b1;
+
+  always @(posedge clk_div)
+    if (watching && !div_seen) begin
+      div_seen  = 1'b1;
+      first_div = $realtime;
+    end
+
+  always @(posedge done)
+    if (watching) done_at = $realtime;
 
   // -------------------------------------------------------------------------
   // Band table at mid-rail
@@ -149,6 +162,7 @@ module vco_cal_tb;
   logic [3:0] got_code;
   logic       got_pd;
   real        elapsed_s;
+  real        div_to_done_s;
 
   task automatic attempt(logic [11:0] goal, logic with_keep);
     realtime began;
@@ -157,6 +171,7 @@ module vco_cal_tb;
     code_at_start = code;
     code_moved    = 1'b0;
     hold_raised   = 1'b0;
+    div_seen      = 1'b0;
     @(negedge clk_ref);
     watching = 1'b1;
     start    = 1'b1;
@@ -173,6 +188,7 @@ module vco_cal_tb;
     got_pd    = pd;
     elapsed_s = ($realtime - began) * 1e-12;
     watching  = 1'b0;
+    div_to_done_s = div_seen && got_done ? (done_at - first_div) * 1e-12 : 0.0;
   endtask
 
   task automatic release_start();
@@ -307,15 +323,49 @@ module vco_cal_tb;
     report("keep after reset searches", pass, $sformatf("hold_vtune raised %0d, %s", hold_raised, outcome()));
     release_start();
 
-    // Wake with the kept code
-    attempt(count_of(2.57e9), 1'b0);
+    // Kept code, target moved from 2.30 to 2.70 GHz
+    attempt(count_of(2.30e9), 1'b0);
     release_start();
     previous = got_code;
-    attempt(count_of(2.33e9), 1'b1);
+    attempt(count_of(2.70e9), 1'b1);
+    pass = got_done && !got_fail && !got_pd && hold_raised && elapsed_s > 40e-6
+        && got_code !== previous && code_fits(got_code, real'(count_of(2.70e9)));
+    report("keep, target 2.30 to 2.70 GHz", pass, $sformatf("code previous %4b, hold_vtune raised %0d, %s",
+                                                            previous, hold_raised, outcome()));
+    release_start();
+
+    // Kept code at an unchanged target, no search
+    previous = got_code;
+    attempt(count_of(2.70e9), 1'b1);
     pass = got_done && !got_fail && !got_pd && got_code === previous && !code_moved
-        && !hold_raised && elapsed_s < 2e-6;
-    report("kept-code wake", pass, $sformatf("code previous %4b, hold_vtune raised %0d, %s",
-                                             previous, hold_raised, outcome()));
+        && !hold_raised && hold_vtune === 1'b0 && div_seen && div_to_done_s >= RUN_S
+        && elapsed_s < 2e-6 && code_fits(got_code, real'(count_of(2.70e9)));
+    report("kept-code wake, same target", pass,
+           $sformatf("code previous %4b, hold_vtune raised %0d, clk_div to done %.0f ns, %s",
+                     previous, hold_raised, div_to_done_s * 1e9, outcome()));
+    release_start();
+
+    // Kept code, target moved from 2.70 to 2.30 GHz
+    previous = got_code;
+    attempt(count_of(2.30e9), 1'b1);
+    pass = got_done && !got_fail && !got_pd && hold_raised && elapsed_s > 40e-6
+        && got_code !== previous && code_fits(got_code, real'(count_of(2.30e9)));
+    report("keep, target 2.70 to 2.30 GHz", pass, $sformatf("code previous %4b, hold_vtune raised %0d, %s",
+                                                            previous, hold_raised, outcome()));
+    release_start();
+
+    // Keep after a search that timed out
+    previous   = got_code;
+    div_enable = 1'b0;
+    attempt(count_of(2.70e9), 1'b0);
+    release_start();
+    div_enable = 1'b1;
+    pass = got_fail && got_code === previous;
+    attempt(count_of(2.70e9), 1'b1);
+    pass &= got_done && !got_fail && !got_pd && hold_raised && elapsed_s > 40e-6
+         && code_fits(got_code, real'(count_of(2.70e9)));
+    report("keep after a failed search", pass, $sformatf("code previous %4b, hold_vtune raised %0d, %s",
+                                                         previous, hold_raised, outcome()));
     release_start();
 
     // Window length against a fixed clk_div, 3993.6 counts a window

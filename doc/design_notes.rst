@@ -1456,3 +1456,105 @@ search window holds only 0.31 V below mid-rail and the top of the curve is
 flat above it, so the overlap of the bands inside the search window is what
 limits the row there. The band_search row stays open.
 
+The ff_hot miss is a near tie. On the model at ff_hot the target 2.66 GHz
+lies 19.2 MHz below band 0010 at mid-rail and 20.0 MHz above band 0011, half
+a count apart in a 1024-cycle window (1.5625 MHz a count), and the last
+comparison gave ties to the code of the successive approximation. A second
+attempt gives a tie to the faster code instead, whose VTUNE moves down from
+mid-rail, where the window leaves 0.49 V at 1.98 V against 0.31 V above.
+With the parameter files of one-corner model bench runs at ss_cold and
+ff_hot (extracted core) and the tt file of section 10.1, the search bench
+read 0, 1 and 0 misses and a worst excursion of 0.255, 0.81 (the clamped
+miss) and 0.286 V at tt, ss_cold and ff_hot. This rule was kept. The logic
+bench reads 0 failures with it. Its first form compared the two distances
+from the target in the deciding cycle, and the flow (slow corner, 5% derate)
+then missed setup by 0.20 ns on the path from the target port through both
+subtractions to code[0]. The distance of each count is now registered when
+the count is taken, and the flow reads 0.47 ns of setup slack and 0.12 ns of
+hold slack.
+
+The ss_cold miss is not the search's. A scan of the same ss_cold model over
+VTUNE (every code, 0.5 to 1.3 V in 1 mV steps, in a scratch Python copy of
+the model's equations) finds no band that holds 2.69 GHz: band 0011 ends at
+2.6858 GHz, flat from 1.2 V, and band 0010 starts at 2.6918 GHz at 0.5 V. A
+third attempt changed the band plan on the model alone, by scaling its
+tables. Every array step 3% smaller closes the gap, and so do the three
+varactor tables (each bank's change from mid-rail) 10% larger, though not 5%
+larger. Neither was carried to the circuit. On the same model the smaller
+step raises band 1111 at 0.2 V by 0.57%, which at the crossing where that
+band already misses coverage_low by 18 MHz (section 8.5) would be some 13 MHz
+more. The larger tables would take KV at that crossing from 114.8 to about
+126 MHz/V against the limit of 120. Inside the kv and coverage limits
+the band plan leaves this 6 MHz gap at 1.62 V and -40 C, where the top of
+the curve is flat (section 7.9). In this analysis band_search at ss_cold is
+out of reach with the present varactor bias, and it stays open.
+
+
+10.3 Wake delay of the model
+----------------------------
+
+The model's wake_delay_s first held only the tail gate's settling and the
+envelope's growth, 16.7, 18.2 and 11.9 ns at tt, ss_cold and ff_hot, while
+the wake bench reads 45 to 59 ns, set by the slice levels and the array's
+drain bias. It now also takes the settling of the tank capacitance within 1%
+in a run of the macro under each code's balanced drive, at codes 0000 and
+1111. Runs of 150 ns cut off a slow tail and read 47.7, 49.6 and 43.0 ns;
+scratch runs of 500 ns at tt and ss_cold showed it, and the runs are now 300
+ns. The model bench then gives 50.0, 54.6 and 44.6 ns (one-corner runs,
+extracted core), against 53.4, 58.9 and 45.2 ns of the wake bench. The
+remaining 0.6 to 4.3 ns were not traced; the drive holds the full swing from
+the release, which the oscillator does not.
+
+11 CI run time
+==============
+
+11.1 The model fault ran alone for half an hour
+-----------------------------------------------
+
+The clean-clone run of the model and band search of section 10 passed in
+4767 s. Sign-off
+runs each planted fault's row alone, one process at a time, so the fault
+that enlarged every array unit, aimed at midstep_overlap (ten mismatch
+samples at three corners), added about 30 minutes after the main run. That
+fault scaled every array step alike, so the core's mid-code step ratio did
+not see it. It is replaced by a slip that the short row does see: bit 3 given
+seven units a side in both the schematic and the layout's slot map. LVS
+passes on it (run on a patched copy), and the core_array bench at tt reads a
+mid-code step ratio of -0.002 against 0.95 to 1.05, in seconds.
+
+11.2 Throughput of the machine
+------------------------------
+
+Identical 60 ns runs of the whole VCO at tt (one code of the bands bench,
+extracted core) were started in groups on the 8-core machine. Each run
+takes 14.5 to 16.7 s alone.
+
+=========  ===================  ===========================
+Runs       Seconds each          Throughput (runs alone)
+=========  ===================  ===========================
+1          14.5 to 16.7          1
+2          19.0 to 20.4          1.4
+3          18.4 to 20.8          2.1
+4          18.0 to 22.1          2.8
+5          28.8 to 32.4          2.3
+6          38.9 to 45.7          2.0
+8          93 to 120             1.2
+=========  ===================  ===========================
+
+The runs were repeated three times at 8 with the same result, and the
+involuntary context switches rose from 34 to about 18,000 a run. In an
+earlier clean-clone run the bands bench ran at 0.35 s per simulated ns with
+seven other runs beside it, against 0.24 to 0.28 s alone, so the machine
+does not always behave so, and the figures above are those of one evening. The configurations still use 8 jobs in all, because
+the aim is stated for 8 cores.
+
+11.3 Changes
+------------
+
+The midstep bench starts the tank with the current kick of the bands bench
+in place of the noise source, whose breakpoints every 100 ps lengthen the
+run; at tt the overlap moved by 0.08 MHz. A shorter 1.4 V plateau (35 ns)
+was tried and not kept, because band 1000 then read 3.4 MHz low. The model
+bench and the bands bench start first, with the flow beside them, and every
+ngspice run of the model bench waits for one slot of its own, so the three
+configurations run 6, 2 and 1 jobs.

@@ -388,16 +388,27 @@ listed in the table below, with what was done about each.
        1011 with fail low; temperature drift of the coil alone moves band
        1111 by 13.3 MHz from -40 to 85 C
      - serious
-     - not fixed; the datasheet states that keep is for an unchanged target
-       and temperature
-     - none yet; a logic-bench case with a changed target
+     - partly fixed: vco_cal stores the target with the kept code and skips
+       the search only when the target at start equals it; otherwise the
+       full search runs, and a reset clears both. The temperature is not
+       checked, and the datasheet states that keep is for an unchanged
+       temperature
+     - row logic_bench, cases "keep, target 2.30 to 2.70 GHz", "keep, target
+       2.70 to 2.30 GHz", "kept-code wake, same target" and "keep after a
+       failed search"; the first, second and fourth fail on the RTL before
+       the change, the third only in this sequence
    * - M4
      - the model's wake_delay_s (16.7, 18.2 and 11.9 ns at tt, ss_cold and
        ff_hot) leaves out frequency settling, which the wake bench reads at
        45 to 59 ns; start-up is taken at codes 0000 and 1000, not 1111
      - medium
-     - not fixed; the datasheet gives the wake bench's figures
-     - rows wake_amplitude and wake_frequency (transistors)
+     - fixed: wake_delay_s is the later of the tail settling plus start-up
+       and the settling of the tank capacitance within 1% in a 300 ns run of
+       the macro under its balanced drive, both at codes 0000 and 1111; the
+       model bench gives 50.0, 54.6 and 44.6 ns at tt, ss_cold and ff_hot
+       against the wake bench's 53.4, 58.9 and 45.2 ns
+     - tests/test_model.py, class SettlingTest; no row compares wake_delay_s
+       with the wake bench
    * - M5
      - with 3.9 pF on lvl2 and lvl3 the 10 uA followers slew 2.6 mV/ns, so
        a precharge shortfall of 0.30 V (as at sf_low_cold in section 9.1 of

@@ -10,6 +10,7 @@ import shutil
 import subprocess
 import sys
 import threading
+from bisect import bisect_left, bisect_right
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -53,10 +54,12 @@ AMPLITUDE_STEP  = 0.3
 PROBE_SHARE     = 0.03
 
 # Balance schedules: the reference band from a cold start, the other codes
-# from the reference's solution, table points from their code's
+# from the reference's solution, table points from their code's, and code
+# 1111 from the sum of its steps
 REFERENCE_STEPS = ("probe",) * 4 + ("final",)
 CODE_STEPS      = ("given",) + ("probe",) * 3 + ("final",)
 TABLE_STEPS     = ("given",)
+TOP_STEPS       = ("given",)
 
 # Varactor tables
 VTUNE_LOW   = 0.2
@@ -65,15 +68,20 @@ VTUNE_STEP  = 0.1
 TABLE_CODES = {"varactor_a": "0000", "varactor_b": "1000", "varactor_c": "0100"}
 STEP_CODES  = ("0001", "0010", "0100", "1000")
 
-# Start-up, bias settling and power-down
+# Wake-up and power-down
+WAKE_CODES       = ("0000", "1111")
 STARTUP_SHARES   = (0.02, 0.3, 0.6)
 STARTUP_SETTLE_S = 8e-9
-STARTUP_CODES    = ("0000", "1000")
 GROWN_SHARE      = 0.9
 BIAS_RELEASE_S   = 2e-9
 BIAS_STOP_S      = 60e-9
 BIAS_FINAL_S     = 5e-9
 BIAS_BAND        = 0.02
+SETTLING_STOP_S  = 300e-9
+SETTLING_CYCLES  = 8
+SETTLING_FINAL_S = 20e-9
+SETTLING_BAND    = 0.01
+SETTLING_DRIFT   = 2e-4
 POWERDOWN_STOP_S = 1e-9
 POWERDOWN_CODES  = ("0000", "1111")
 
@@ -506,8 +514,13 @@ def balance(folder, corner, code, vtune, start, schedule, inductance, resistance
 
 
 # ---------------------------------------------------------------------------
-# Start-up, bias settling and power-down
+# Wake-up and power-down
 # ---------------------------------------------------------------------------
+def release_source(corner):
+    """pd held high through the operating point, falling at BIAS_RELEASE_S."""
+    return f"pwl(0 {corner.vdd} {BIAS_RELEASE_S:g} {corner.vdd} {BIAS_RELEASE_S + 1e-10:g} 0)"
+
+
 def startup_curve(folder, corner, solved):
     """Core conductance against amplitude under a pure sine at the solved frequency."""
     points = []
@@ -555,8 +568,7 @@ def startup_time(points, final_amplitude, capacitance, loss, temp):
 
 def bias_settling(folder, corner):
     """Time from the release of pd until the tail gate stays within 2% of its final value."""
-    release = f"pwl(0 {corner.vdd} {BIAS_RELEASE_S:g} {corner.vdd} {BIAS_RELEASE_S + 1e-10:g} 0)"
-    stimulus = drive_stimulus("0000", corner.mid_rail, None, 0, BIAS_STOP_S, pd=release)
+    stimulus = drive_stimulus("0000", corner.mid_rail, None, 0, BIAS_STOP_S, pd=release_source(corner))
     path = run_deck(folder, MODEL_DIR / "core_drive.sp", corner_text(corner), stimulus, "drive.dat")
     wave = read_wrdata(path, ("xvco.vbn",))
     time, gate = wave.time, wave.column("xvco.vbn")
@@ -568,6 +580,96 @@ def bias_settling(folder, corner):
     if not outside or outside[-1] < BIAS_RELEASE_S:
         raise MeasureError("the tail gate never left its final value, so pd did not act")
     return outside[-1] - BIAS_RELEASE_S
+
+
+def capacitance_trace(path, frequency, release):
+    """Tank capacitance in successive windows of SETTLING_CYCLES whole cycles from release.
+
+    Returns the windows' centres and capacitances. Each window ends on a
+    sample and the next one starts there, so the windows drift by less than
+    a time step against the drive.
+    """
+    wave = read_wrdata(path, ("tankp", "tankn", "i(bp)"))
+    time = wave.time
+    differential = [p - n for p, n in zip(wave.column("tankp"), wave.column("tankn"))]
+    into_core = [-value for value in wave.column("i(bp)")]
+    omega = 2 * math.pi * frequency
+    span = SETTLING_CYCLES / frequency
+
+    centres, capacitances = [], []
+    start = release
+    while start + span <= time[-1]:
+        last = bisect_left(time, start + span)
+        first = max(bisect_right(time, time[last] - span) - 1, 0)
+        voltage = phasor(time[first:last + 1], differential[first:last + 1], frequency, span)
+        current = phasor(time[first:last + 1], into_core[first:last + 1], frequency, span)
+        if abs(voltage) == 0:
+            raise MeasureError(f"{Path(path).parent.name}: no drive in the window at {start * 1e9:.1f} ns")
+        centres.append(time[last] - span / 2)
+        capacitances.append((current / voltage).imag / omega)
+        start = time[last]
+    return centres, capacitances
+
+
+def capacitance_settling(times, capacitances, release):
+    """Time from release until the capacitance stays within SETTLING_BAND of its final value.
+
+    The final value is the mean over the last SETTLING_FINAL_S. A trace whose
+    two halves of that span differ by more than SETTLING_DRIFT, or that
+    leaves the band inside it, has not settled within the run.
+    """
+    if len(times) != len(capacitances) or len(times) < 3:
+        raise MeasureError("a capacitance trace needs matching time and value lists of three points or more")
+    if not all(map(math.isfinite, list(times) + list(capacitances))):
+        raise MeasureError("the capacitance trace holds a value that is not finite")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("the capacitance trace's times do not rise")
+    if min(capacitances) <= 0:
+        raise MeasureError(f"the capacitance trace reads {min(capacitances):.4g} F")
+
+    # Final value
+    end = times[-1]
+    final_start, middle = end - SETTLING_FINAL_S, end - SETTLING_FINAL_S / 2
+    early = [value for moment, value in zip(times, capacitances) if final_start <= moment < middle]
+    late = [value for moment, value in zip(times, capacitances) if moment >= middle]
+    if len(early) < 2 or len(late) < 2 or times[0] >= final_start:
+        raise MeasureError(f"the capacitance trace ends {(end - times[0]) * 1e9:.1f} ns after its "
+                           f"first point, too short for a {SETTLING_FINAL_S * 1e9:g} ns final span")
+    final = (sum(early) + sum(late)) / (len(early) + len(late))
+    drift = abs(sum(late) / len(late) - sum(early) / len(early)) / final
+    if drift > SETTLING_DRIFT:
+        raise MeasureError(f"the capacitance still drifts by {drift * 100:.3f}% over the last "
+                           f"{SETTLING_FINAL_S * 1e9:g} ns")
+
+    # Last exit from the band, interpolated between window centres
+    distance = [abs(value / final - 1) - SETTLING_BAND for value in capacitances]
+    outside = [index for index, value in enumerate(distance) if value > 0]
+    if not outside:
+        return 0.0
+    last = outside[-1]
+    if times[last] >= final_start:
+        raise MeasureError(f"the capacitance leaves the {SETTLING_BAND * 100:g}% band at "
+                           f"{times[last] * 1e9:.1f} ns, inside the final span")
+    share = distance[last] / (distance[last] - distance[last + 1])
+    crossing = times[last] + share * (times[last + 1] - times[last])
+    return max(crossing - release, 0.0)
+
+
+def frequency_settling(folder, corner, solved):
+    """Capacitance settling after pd falls, the macro under its code's balanced drive throughout."""
+    stimulus = drive_stimulus(solved.code, solved.vtune, solved.drive, 0, SETTLING_STOP_S,
+                              pd=release_source(corner))
+    path = run_deck(folder, MODEL_DIR / "core_drive.sp", corner_text(corner), stimulus, "drive.dat")
+    times, capacitances = capacitance_trace(path, solved.drive.frequency, BIAS_RELEASE_S)
+    return capacitance_settling(times, capacitances, BIAS_RELEASE_S)
+
+
+def wake_delay(tail, startups, settlings):
+    """Later of the tail gate's settling plus the slowest start-up, and the slowest capacitance
+    settling."""
+    if not startups or not settlings:
+        raise MeasureError("the wake-up needs start-up and settling times of at least one code")
+    return max(tail + max(startups.values()), max(settlings.values()))
 
 
 def powerdown_current(folder, corner, code):
@@ -640,10 +742,18 @@ def build(corner, folder, executor, log=print):
     solved = {("0000", mid): reference}
     solved.update({(code, mid): job.result() for code, job in code_jobs.items()})
 
+    # Code 1111 for the wake-up, from the frequency of the summed steps and
+    # code 1000's amplitude, harmonics and slopes
+    summed = reference.capacitance + sum(solved[(code, mid)].capacitance - reference.capacitance
+                                         for code in STEP_CODES)
+    top = solved[("1000", mid)]
+    top_job = executor.submit(balance, folder / "mid_1111", corner, "1111", mid,
+                              Drive(tank_frequency(inductance, resistance, summed), top.drive.amplitude,
+                                    dict(top.drive.harmonics)),
+                              TOP_STEPS, inductance, resistance, top.slopes)
+
     # Table points, mid-rail included, each one run from its code's solution,
     # so that a table's differences compare like with like
-    startup_jobs = {code: executor.submit(startup_curve, folder / f"startup_{code}", corner,
-                                          solved[(code, mid)]) for code in STARTUP_CODES}
     table_jobs = {}
     for code in sorted(set(TABLE_CODES.values())):
         start = solved[(code, mid)]
@@ -651,6 +761,13 @@ def build(corner, folder, executor, log=print):
             table_jobs[(code, vtune)] = executor.submit(
                 balance, folder / f"table_{code}_{vtune:.3f}", corner, code, vtune, start.drive,
                 TABLE_STEPS, inductance, resistance, start.slopes)
+
+    # Start-up and frequency settling at the band ends
+    solved[("1111", mid)] = top_job.result()
+    startup_jobs = {code: executor.submit(startup_curve, folder / f"startup_{code}", corner,
+                                          solved[(code, mid)]) for code in WAKE_CODES}
+    settling_jobs = {code: executor.submit(frequency_settling, folder / f"settling_{code}", corner,
+                                           solved[(code, mid)]) for code in WAKE_CODES}
     swept = {key: job.result() for key, job in table_jobs.items()}
 
     for kind, points in (("balance", solved), ("table", swept)):
@@ -672,9 +789,13 @@ def build(corner, folder, executor, log=print):
         loss = coil_admittance(inductance, resistance, 2 * math.pi * point.drive.frequency).real
         startups[code] = startup_time(job.result(), point.drive.amplitude, point.capacitance, loss,
                                       corner.temp)
-    parameters["wake_delay_s"] = bias_time + max(startups.values())
+    settlings = {code: job.result() for code, job in settling_jobs.items()}
+    parameters["wake_delay_s"] = wake_delay(bias_time, startups, settlings)
     log(f"wake: tail gate settles in {bias_time * 1e9:.2f} ns, start-up "
-        + ", ".join(f"{code} {value * 1e9:.2f} ns" for code, value in startups.items()))
+        + ", ".join(f"{code} {value * 1e9:.2f} ns" for code, value in startups.items())
+        + f"; capacitance within {SETTLING_BAND * 100:g}% after "
+        + ", ".join(f"{code} {value * 1e9:.2f} ns" for code, value in settlings.items())
+        + f"; wake_delay_s {parameters['wake_delay_s'] * 1e9:.2f} ns")
     return parameters, tables
 
 
@@ -689,8 +810,12 @@ def describe(corner, command):
         "coil replaced by a tank drive whose amplitude, frequency and 3rd to 7th harmonics balance",
         "the coil: c_fixed_f at code 0000 and mid-rail VTUNE, each step with its bit alone set.",
         "Each varactor table is its bank's change from mid-rail, where a disabled bank is held.",
-        "wake_delay_s is the tail gate's settling within 2% after pd falls, plus the envelope's",
-        "growth from thermal noise to 90% amplitude by the drive runs' G(A), codes 0000 and 1000.",
+        "wake_delay_s is the later of two times after pd falls, over codes 0000 and 1111. One is the",
+        "tail gate's settling within 2% plus the envelope's growth from thermal noise to 90% amplitude",
+        "by the drive runs' G(A). The other is the last time that the tank capacitance, read over",
+        f"windows of {SETTLING_CYCLES} cycles with the code's balanced drive on the tank throughout, lies",
+        f"more than {SETTLING_BAND * 100:g}% (0.5% in frequency) from its mean over the last "
+        f"{SETTLING_FINAL_S * 1e9:g} ns of a {SETTLING_STOP_S * 1e9:g} ns run.",
     ]
 
 

@@ -132,9 +132,12 @@ module vco_cal (
   logic [3:0]  trial;
   logic [3:0]  code_saved;
   logic [3:0]  last_code;
-  logic [11:0] last_count;
   logic [11:0] measured;
+  logic [11:0] offset;
+  logic [11:0] last_offset;
+  logic [11:0] kept_target;
   logic        kept;
+  logic        reuse;
   logic        keep_wake;
   logic        final_window;
   logic        opened;
@@ -146,6 +149,9 @@ module vco_cal (
   endfunction
 
   assign fast = measured > target;
+
+  // Kept code reused only at the target it was found for
+  assign reuse = keep && kept && target == kept_target;
 
   // Timeouts of the waits on clk_div
   assign expired = (state == WAKE  && run != RUN_CYCLES && timer == WAKE_TIMEOUT - 11'd1)
@@ -159,8 +165,10 @@ module vco_cal (
       code         <= 4'b0000;
       code_saved   <= 4'b0000;
       last_code    <= 4'b0000;
-      last_count   <= '0;
       measured     <= '0;
+      offset       <= '0;
+      last_offset  <= '0;
+      kept_target  <= '0;
       kept         <= 1'b0;
       keep_wake    <= 1'b0;
       final_window <= 1'b0;
@@ -199,8 +207,8 @@ module vco_cal (
           if (start) begin
             state      <= WAKE;
             code_saved <= code;
-            keep_wake  <= keep && kept;
-            hold_vtune <= !(keep && kept);
+            keep_wake  <= reuse;
+            hold_vtune <= !reuse;
             pd         <= 1'b0;
           end
         end
@@ -238,35 +246,41 @@ module vco_cal (
         end
 
         // The count is read only once the returned window flag has been
-        // seen high and then low, so it has stopped changing and its path
-        // into measured can be left out of timing.
+        // seen high and then low, so it has stopped changing and its paths
+        // into measured and offset can be left out of timing.
         CLOSE: begin
           opened <= opened | open_sync;
           if (opened && !open_sync) begin
             state    <= DECIDE;
             timer    <= '0;
             measured <= count_div;
+            offset   <= distance(count_div, target);
           end
         end
 
         DECIDE: begin
           timer <= '0;
           if (final_window) begin
-            if (distance(measured, target) >= distance(last_count, target))
+            // A tie goes to the faster code, whose VTUNE moves down from
+            // mid-rail, where the search window leaves more room at 1.98 V
+            // and the curve stays steep at 1.62 V.
+            if (offset > last_offset || (offset == last_offset && last_code < code))
               code <= last_code;
-            state      <= DONE;
-            done       <= 1'b1;
-            hold_vtune <= 1'b0;
-            kept       <= 1'b1;
+            state       <= DONE;
+            done        <= 1'b1;
+            hold_vtune  <= 1'b0;
+            kept        <= 1'b1;
+            kept_target <= target;
           end else if (trial[0]) begin
             // Last trial, so the neighbouring code is counted next
-            last_code  <= code;
-            last_count <= measured;
+            last_code   <= code;
+            last_offset <= offset;
             if (fast && code == 4'b1111) begin
-              state      <= DONE;
-              done       <= 1'b1;
-              hold_vtune <= 1'b0;
-              kept       <= 1'b1;
+              state       <= DONE;
+              done        <= 1'b1;
+              hold_vtune  <= 1'b0;
+              kept        <= 1'b1;
+              kept_target <= target;
             end else begin
               state        <= SETTLE;
               final_window <= 1'b1;

@@ -60,6 +60,37 @@ def synthetic_wave(path, frequency, amplitude, capacitance, conductance, swap=Fa
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
+def settling_trace(settling_time, first_share, stop=300e-9, release=2e-9, spacing=2.9e-9):
+    """Window centres and capacitances of an exponential approach to 2 pF.
+
+    first_share is the offset at the release, and the time constant puts the
+    last exit from the 1% band at settling_time after the release.
+    """
+    constant = settling_time / math.log(abs(first_share) / 0.01)
+    times, capacitances = [], []
+    moment = release + spacing / 2
+    while moment <= stop:
+        times.append(moment)
+        capacitances.append(2e-12 * (1 + first_share * math.exp(-(moment - release) / constant)))
+        moment += spacing
+    return times, capacitances
+
+
+def settling_wave(path, frequency, amplitude, capacitance, stop, step=6e-12):
+    """A drive.dat of a time-varying capacitance(t) under a sine with 5% third harmonic."""
+    omega = 2 * math.pi * frequency
+    with open(path, "w") as handle:
+        handle.write(" time v(tankp) v(tankn) i(bp)\n")
+        for k in range(int(round(stop / step)) + 1):
+            moment = k * step
+            voltage = amplitude * (math.sin(omega * moment) + 0.05 * math.sin(3 * omega * moment))
+            slope = amplitude * omega * (math.cos(omega * moment) + 0.15 * math.cos(3 * omega * moment))
+            change = (capacitance(moment + 1e-13) - capacitance(moment - 1e-13)) / 2e-13
+            current = capacitance(moment) * slope + change * voltage
+            row = (moment, 0.9 + voltage / 2, 0.9 - voltage / 2, -current)
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
 def run_model(parameter_file, plusargs=()):
     folder = Path(tempfile.mkdtemp(prefix="model_"))
     try:
@@ -182,6 +213,81 @@ class TankTest(unittest.TestCase):
     def test_core_that_cannot_start_fails(self):
         with self.assertRaises(MeasureError):
             characterize.startup_time([(0.01, -1e-3)], 1.0, 2e-12, 2.5e-3, 27)
+
+
+# ---------------------------------------------------------------------------
+# Frequency settling at wake-up
+# ---------------------------------------------------------------------------
+class SettlingTest(unittest.TestCase):
+    def test_known_settling_time(self):
+        for settling, first_share in ((21.5e-9, 0.06), (48e-9, -0.3)):
+            with self.subTest(settling=settling):
+                times, capacitances = settling_trace(settling, first_share)
+                found = characterize.capacitance_settling(times, capacitances, 2e-9)
+                self.assertAlmostEqual(found / settling, 1, delta=0.02)
+
+    def test_trace_inside_the_band_settles_at_release(self):
+        times, _ = settling_trace(20e-9, 0.05)
+        capacitances = [2e-12 * (1 + 0.008 * math.exp(-(moment - 2e-9) / 10e-9)) for moment in times]
+        self.assertEqual(characterize.capacitance_settling(times, capacitances, 2e-9), 0.0)
+
+    def test_windows_of_a_synthetic_wave(self):
+        """8 ns time constant from 5% above 2 pF: out of the 1% band until 8 ln 5 = 12.9 ns."""
+        def capacitance(moment):
+            return 2e-12 * (1 + 0.05 * math.exp(-max(moment - 2e-9, 0) / 8e-9))
+
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "drive.dat"
+            settling_wave(path, 2.5e9, 1.2, capacitance, 80e-9)
+            times, capacitances = characterize.capacitance_trace(path, 2.5e9, 2e-9)
+        self.assertAlmostEqual(capacitances[-1] / 2e-12, 1, delta=1e-3)
+        found = characterize.capacitance_settling(times, capacitances, 2e-9)
+        self.assertAlmostEqual(found / (8e-9 * math.log(5)), 1, delta=0.03)
+
+    def test_unsettled_or_garbled_trace_fails(self):
+        slow_times, slow = settling_trace(400e-9, 0.1)
+        wobble_times = [2e-9 + 1.45e-9 + k * 2.9e-9 for k in range(50)]
+        wobble = [2e-12 * (1 + 0.02 * math.sin(2 * math.pi * moment / 9e-9)) for moment in wobble_times]
+        good_times, good = settling_trace(20e-9, 0.05)
+
+        # Excursions in both halves of the final span, sized so that the halves
+        # keep equal means and only the band catches them
+        late = list(good)
+        late[-2] *= 1.04
+        late[-6] *= 1.03
+        cases = {
+            "late excursion": (good_times, late),
+            "still drifting": (slow_times, slow),
+            "wobbling by 2%": (wobble_times, wobble),
+            "too short": (good_times[:6], good[:6]),
+            "not finite": (good_times, good[:10] + [math.nan] + good[11:]),
+            "negative": (good_times, good[:10] + [-good[10]] + good[11:]),
+            "times out of order": (good_times[:10] + [good_times[9]] + good_times[11:], good),
+            "lengths differ": (good_times, good[:-1]),
+        }
+        for name, (times, capacitances) in cases.items():
+            with self.subTest(case=name), self.assertRaises(MeasureError):
+                characterize.capacitance_settling(times, capacitances, 2e-9)
+
+    def test_trace_without_current_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "drive.dat"
+            path.write_text(" time v(tankp) v(tankn)\n0 0.9 0.9\n1e-9 1.0 0.8\n2e-9 0.9 0.9\n")
+            with self.assertRaises(MeasureError):
+                characterize.capacitance_trace(path, 2.5e9, 0)
+
+    def test_wake_delay_in_either_order(self):
+        startups = {"0000": 2.7e-9, "1111": 4.1e-9}
+        for settlings, expected in (({"0000": 47.6e-9, "1111": 29.1e-9}, 47.6e-9),
+                                    ({"0000": 5.0e-9, "1111": 9.0e-9}, 13.0e-9 + 4.1e-9)):
+            for order in (list(settlings), list(reversed(settlings))):
+                with self.subTest(settlings=settlings, order=order):
+                    delay = characterize.wake_delay(
+                        13.0e-9, dict((code, startups[code]) for code in reversed(order)),
+                        dict((code, settlings[code]) for code in order))
+                    self.assertAlmostEqual(delay, expected, delta=1e-15)
+        with self.assertRaises(MeasureError):
+            characterize.wake_delay(13.0e-9, startups, {})
 
 
 # ---------------------------------------------------------------------------

@@ -171,10 +171,11 @@ bottom. Its plot, written by `doc/plot_layout.py` from the built GDS, is
 Four planted faults are run: `tests/faults/tail_fingers.patch` (a tail of 8
 fingers instead of 80) against the startup row,
 `tests/faults/array_slot.patch` (a bit-2 slot of the array's layout typed as
-bit 3) against LVS, `tests/faults/model_unit.patch` (every array unit's MIM
-drawn at the area of a bit-1 pair) against the mid-code overlap, and
+bit 3) against LVS, `tests/faults/bit3_units.patch` (bit 3 given seven units
+a side in both the schematic and the layout, which LVS cannot see, and which
+moves the model's bit-3 step) against the core's mid-code step ratio, and
 `tests/faults/logic_window.patch` (a count window one cycle long) against
-the logic bench. The layout fault was caught by LVS in this run; the other three had not run when this was written.
+the logic bench.
 
 The previous clean-clone run took about 56 minutes and failed: its bands bench timed out at 30 minutes under an oversubscribed machine, and the tail fault was built without its extraction. Both were mended before this run, whose time was not known when this was written. CI does not yet meet its 30-minute aim.
 

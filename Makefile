@@ -69,8 +69,8 @@ unit:
 
 # The three configurations run side by side, each into its own log, and the
 # logs are printed whole at the end so that their verdict lines stay apart.
-# Every bench runs one ngspice process at a time, the model bench included,
-# so the job counts add up to the machine's 8 once the short core run ends.
+# Every deck bench runs one ngspice process; the model bench, which starts
+# late, runs three of its own for each corner.
 LOGS = $(BUILD)/logs
 
 signoff: netlists layout extracted

@@ -221,6 +221,19 @@ module vco_cal_tb;
     release_start();
   endtask
 
+  // Keep with a target other than the kept code's must search again
+  task automatic retarget_case(string name, real hz);
+    logic [3:0] previous;
+    bit         pass;
+    previous = got_code;
+    attempt(count_of(hz), 1'b1);
+    pass = got_done && !got_fail && !got_pd && hold_raised && elapsed_s > 40e-6
+        && got_code !== previous && code_fits(got_code, real'(count_of(hz)));
+    report(name, pass, $sformatf("code previous %4b, hold_vtune raised %0d, %s",
+                                 previous, hold_raised, outcome()));
+    release_start();
+  endtask
+
   // -------------------------------------------------------------------------
   // Cases
   // -------------------------------------------------------------------------
@@ -326,13 +339,7 @@ module vco_cal_tb;
     // Kept code, target moved from 2.30 to 2.70 GHz
     attempt(count_of(2.30e9), 1'b0);
     release_start();
-    previous = got_code;
-    attempt(count_of(2.70e9), 1'b1);
-    pass = got_done && !got_fail && !got_pd && hold_raised && elapsed_s > 40e-6
-        && got_code !== previous && code_fits(got_code, real'(count_of(2.70e9)));
-    report("keep, target 2.30 to 2.70 GHz", pass, $sformatf("code previous %4b, hold_vtune raised %0d, %s",
-                                                            previous, hold_raised, outcome()));
-    release_start();
+    retarget_case("keep, target 2.30 to 2.70 GHz", 2.70e9);
 
     // Kept code at an unchanged target, no search
     previous = got_code;
@@ -346,13 +353,7 @@ module vco_cal_tb;
     release_start();
 
     // Kept code, target moved from 2.70 to 2.30 GHz
-    previous = got_code;
-    attempt(count_of(2.30e9), 1'b1);
-    pass = got_done && !got_fail && !got_pd && hold_raised && elapsed_s > 40e-6
-        && got_code !== previous && code_fits(got_code, real'(count_of(2.30e9)));
-    report("keep, target 2.70 to 2.30 GHz", pass, $sformatf("code previous %4b, hold_vtune raised %0d, %s",
-                                                            previous, hold_raised, outcome()));
-    release_start();
+    retarget_case("keep, target 2.70 to 2.30 GHz", 2.30e9);
 
     // Keep after a search that timed out
     previous   = got_code;
@@ -366,6 +367,22 @@ module vco_cal_tb;
          && code_fits(got_code, real'(count_of(2.70e9)));
     report("keep after a failed search", pass, $sformatf("code previous %4b, hold_vtune raised %0d, %s",
                                                          previous, hold_raised, outcome()));
+    release_start();
+
+    // Keep after a failed refresh at the kept code's own target
+    attempt(count_of(2.30e9), 1'b0);
+    release_start();
+    previous   = got_code;
+    div_enable = 1'b0;
+    attempt(count_of(2.30e9), 1'b0);
+    release_start();
+    div_enable = 1'b1;
+    pass = got_fail && got_code === previous;
+    attempt(count_of(2.30e9), 1'b1);
+    pass &= got_done && !got_fail && !got_pd && hold_raised && elapsed_s > 40e-6
+         && code_fits(got_code, real'(count_of(2.30e9)));
+    report("keep after a failed refresh", pass, $sformatf("code previous %4b, hold_vtune raised %0d, %s",
+                                                          previous, hold_raised, outcome()));
     release_start();
 
     // Window length against a fixed clk_div, 3993.6 counts a window

@@ -89,8 +89,10 @@ SCALARS = ("inductance_h", "resistance_ohm", "c_fixed_f", "c_step0_f", "c_step1_
            "c_step3_f", "current_running_a", "current_powerdown_a", "wake_delay_s")
 TABLES  = ("varactor_a", "varactor_b", "varactor_c")
 
-# At most JOBS ngspice processes at once, whatever the number of threads
-JOBS          = 1
+# At most JOBS ngspice processes at once, whatever the number of threads.
+# Sign-off starts the model bench late, after the bands, midstep, wake and
+# function benches, when most cores are free again.
+JOBS          = 3
 NGSPICE_SLOTS = threading.BoundedSemaphore(JOBS)
 
 

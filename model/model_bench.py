@@ -120,9 +120,8 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         parameter_file = folder / "vco_model.param"
 
-        # The pools only queue work: every ngspice run waits for the one slot
-        # of characterize.JOBS, because sign-off runs the three corners and
-        # the long benches beside this one.
+        # The pools only queue work: every ngspice run waits for a slot of
+        # characterize.JOBS.
         with ThreadPoolExecutor(max_workers=1) as transistor_pool, \
                 ThreadPoolExecutor(max_workers=2 * characterize.JOBS) as executor:
             transistor_jobs = {code: transistor_pool.submit(transistor_frequency, folder / f"vco_{code}",

@@ -21,6 +21,7 @@ module vco_cal (
   localparam logic [10:0] CLOSE_TIMEOUT = 11'd32;
   localparam logic [3:0]  RUN_CYCLES    = 4'd8;
   localparam logic [2:0]  SILENCE_LIMIT = 3'd6;
+  localparam logic [12:0] FAST_MARGIN   = 13'd1;
 
   typedef enum logic [2:0] {
     IDLE, WAKE, SETTLE, COUNT, CLOSE, DECIDE, DONE, FAIL
@@ -190,13 +191,16 @@ module vco_cal (
       if (state != DONE)
         code <= code_saved;
     end else if (expired) begin
-      // A wait timed out, so power down and restore the code from before start
+      // A wait timed out, so power down and restore the code from before
+      // start. The kept code is dropped too, because a failed search may
+      // have been meant to refresh it.
       state      <= FAIL;
       timer      <= '0;
       window     <= 1'b0;
       pd         <= 1'b1;
       hold_vtune <= 1'b0;
       fail       <= 1'b1;
+      kept       <= 1'b0;
       code       <= code_saved;
     end else begin
       timer <= timer + 11'd1;
@@ -261,10 +265,13 @@ module vco_cal (
         DECIDE: begin
           timer <= '0;
           if (final_window) begin
-            // A tie goes to the faster code, whose VTUNE moves down from
-            // mid-rail, where the search window leaves more room at 1.98 V
-            // and the curve stays steep at 1.62 V.
-            if (offset > last_offset || (offset == last_offset && last_code < code))
+            // The faster code is kept unless the slower one is nearer by more
+            // than FAST_MARGIN counts. Its VTUNE moves down from mid-rail,
+            // where the search window leaves more room at 1.98 V and the
+            // curve stays steep at 1.62 V, and a count can read one high or
+            // low with the phase of clk_div.
+            if (last_code < code ? {1'b0, offset} + FAST_MARGIN >= {1'b0, last_offset}
+                                 : {1'b0, last_offset} + FAST_MARGIN < {1'b0, offset})
               code <= last_code;
             state       <= DONE;
             done        <= 1'b1;

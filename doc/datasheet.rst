@@ -117,7 +117,7 @@ clk load               transistor-level TSPC divide-by-2
 The table below gives every row of the specification, and the project's
 tuning_slope row, with its worst figure at each locked corner. Every figure
 comes from the sign-off run ``signoff run signoff/vco.toml`` of ``.ci/run`` on
-a clean clone (commit bd50f56), with the core's merged extraction (Magic, C only)
+a clean clone (commit 7ca6ef7), with the core's merged extraction (Magic, C only)
 and the bias, drive and buffer as schematics. The mid-code overlap is the
 worst of ten fixed-seed mismatch samples. model_agreement and band_search
 come from the model bench, which characterises the macro and runs the model
@@ -130,17 +130,42 @@ specification does not state the row.
 
    "coverage_low", "at most 2.3", "GHz", "2.202", "2.165", "2.233"
    "coverage_high", "at least 2.7", "GHz", "2.822", "2.855", "2.784"
-   "band_overlap", "at least 15", "MHz", "25.3", "17.9", "25.9"
-   "kv", "at most 120", "MHz/V", "81.2", "109.0", "65.5"
-   "amplitude", "at least 0.6", "V", "0.997", "1.186", "0.795"
-   "tuning_slope", "at least 0", "MHz/V", "18.1", "-6.7", "30.9"
+   "band_overlap", "at least 15", "MHz", "25.33", "17.89", "25.88"
+   "midstep_overlap", "at least 15", "MHz", "32.16", "28.86", "30.23"
+   "kv", "at most 120", "MHz/V", "81.16", "109", "65.52"
+   "amplitude", "at least 0.6", "V", "0.9974", "1.186", "0.7954"
+   "wake_amplitude", "at most 100", "ns", "11.19", "16.47", "10.79"
+   "wake_frequency", "at most 100", "ns", "48.95", "52.84", "41.78"
+   "active_current", "at most 9.5", "mA", "4.991", "", ""
+   "powerdown_current", "at most 2", "uA", "", "", "0.5006"
+   "function_typical", "at least 16", "", "16", "", ""
+   "powerdown_typical", "at least 1", "", "1", "", ""
+   "function_corners", "at least 16", "", "16", "16", "16"
+   "startup", "at least 2", "", "3.255", "4.012", "2.549"
+   "model_agreement", "at most 1", "%", "0.1576", "0.0972", "0.1833"
+   "band_search", "at most 0", "", "0", "1", "0"
+   "logic_bench", "at most 0", "", "0", "", ""
+   "logic_reset", "at most 0", "", "0", "", ""
+   "flow_setup", "at least 0", "ns", "0.81", "", ""
+   "flow_hold", "at least 0", "ns", "0.12", "", ""
+   "flow_routing", "at most 0", "", "0", "", ""
+   "phase_noise", "at most -110", "dBc/Hz", "-121.6", "-124.3", "-118.9"
+   "tuning_slope", "at least 0", "MHz/V", "18.05", "-6.665", "30.86"
 
-The other rows of that run had not finished when this datasheet was
-written. The one-corner development runs on the same extracted core read
-model_agreement 0.158, 0.097 and 0.183% and band_search 0, 1 and 1 misses
-(tt, ss_cold, ff_hot), wake_frequency 53.4, 58.9 and 45.2 ns, and the logic
-and flow rows 0 failures, 0 reset unknowns, 0.26 ns setup slack, 0.11 ns hold
-slack and 0 routing violations.
+The model's error against the transistors and the search's worst VTUNE
+excursion from mid-rail over the 41 targets, from the same run, are given in
+the table below.
+
+=======  ========  ========  ========  ========  =========
+Corner   0000      0101      1010      1111      Excursion
+=======  ========  ========  ========  ========  =========
+tt       +0.022%   -0.049%   +0.013%   +0.158%   0.255 V
+ss_cold  +0.004%   -0.097%   -0.031%   +0.075%   0.81 V
+ff_hot   +0.017%   -0.036%   +0.029%   +0.183%   0.286 V
+=======  ========  ========  ========  ========  =========
+
+The ss_cold excursion is the clamped figure of 2.69 GHz, which no band holds
+inside the search window.
 
 The phase noise is a Leeson estimate from .noise, the tank loss and a
 transient's amplitude, not a simulation of the oscillator's noise, and is
@@ -220,27 +245,6 @@ V, 27 C) and the power-down current (ff, 1.98 V, 85 C) are also in section 5.
 .. image:: vco_wake.png
    :width: 80%
 
-13 Not met and not built
-========================
-
-The items below are open. Each stands in signoff/pending with its reason,
-and the design notes hold the attempts.
-
-- Band search at ss_cold: no band holds 2.69 GHz with VTUNE inside 0.5 to
-  1.3 V, so one target of 41 is missed (design notes, section 10.2).
-- Tuning slope at 1.62 V and -40 C: the curve is flat, then falls slightly,
-  above about 1.1 V, because no level can exceed vdd (design notes, section
-  7.9).
-- Band 1111 at fast NMOS, slow PMOS, low MIM, 1.62 V, -40 C starts at 2.318
-  GHz (design notes, section 8.5).
-- Gate oxide of the varactor's top slices at 1.98 V and -40 C: 2.34 V against
-  1.98 V (design notes, section 7.5).
-- The model's varactor tables are not compared with transistors away from
-  mid-rail (design review, M2).
-- A kept-code wake does not check that the temperature is unchanged since
-  the search (design review, M3).
-- Only the core is drawn; bias, drive and buffer are schematics.
-
 9 Band search
 =============
 
@@ -258,9 +262,10 @@ follows.
    reference cycles and then counts one window. A count above target means
    that the VCO is fast, so the bit stays set (0000 is the highest band).
 4. A last window counts the neighbouring code on the other side of the
-   target, and the nearer of the two counts is kept. A tie goes to the
-   faster code, because the search window leaves more room below mid-rail
-   than above it at 1.98 V.
+   target. The faster code is kept unless the slower one is nearer by more
+   than one count, because the search window leaves more room below
+   mid-rail than above it at 1.98 V and a count can read one high or low
+   with the phase of clk_div.
 5. done rises and hold_vtune falls.
 
 The counter runs in the clk_div domain. Its window enable crosses from
@@ -279,9 +284,9 @@ previous search, skips the search, and raises done once clk_div has run for
 voltage. The kept code is stored with the target it was found for and is
 used only when target at start equals that stored target. With any other
 target the full search runs, as it does after a reset, which clears both. A
-search that ends in fail leaves the kept code and its target unchanged. The
-temperature is not checked, so keep is meant for wakes at the temperature of
-the last search.
+search that ends in fail drops the kept code, so the next keep also runs the
+full search. The temperature is not checked, so keep is meant for wakes at
+the temperature of the last search.
 
 11 Model
 ========
@@ -308,18 +313,18 @@ the settling of the frequency: the macro runs for 300 ns under the code's
 balanced tank drive, and the delay ends when the tank capacitance, read over
 windows of 8 cycles, stays within 1% (0.5% in frequency) of its final value.
 The frequency term sets the delay at every corner. The table below compares
-the model bench's delays (one-corner development runs, extracted core) with
-the wake bench on the whole VCO (extracted core, development runs).
+the model bench's delays with the wake bench on the whole VCO, both from the
+clean-clone run of section 5 (extracted core).
 
 =======  =================  =======================  ============  ==========
 Corner   Tail and start-up  Capacitance, 0000/1111   wake_delay_s  Wake bench
 =======  =================  =======================  ============  ==========
-tt       17.7 ns            50.0 ns, 29.8 ns         50.0 ns       53.4 ns
-ss_cold  19.3 ns            54.6 ns, 28.2 ns         54.6 ns       58.9 ns
-ff_hot   12.8 ns            44.6 ns, 28.5 ns         44.6 ns       45.2 ns
+tt       17.7 ns            50.0 ns, 29.8 ns         50.0 ns       49.0 ns
+ss_cold  19.3 ns            54.6 ns, 28.2 ns         54.6 ns       52.8 ns
+ff_hot   12.8 ns            44.6 ns, 28.5 ns         44.6 ns       41.8 ns
 =======  =================  =======================  ============  ==========
 
-The model wakes 0.6 to 4.3 ns earlier than the transistors. Its drive holds
+The model wakes 1.0 to 2.8 ns later than the transistors. Its drive holds
 the full swing from the release, and its final value is taken at 300 ns
 instead of 500 ns. No row compares the two.
 
@@ -338,3 +343,24 @@ is written by doc/plot_layout.py from the built GDS.
    :width: 60%
 
 The bias, drive and buffer blocks are not drawn.
+
+13 Not met and not built
+========================
+
+The items below are open. Each stands in signoff/pending with its reason,
+and the design notes hold the attempts.
+
+- Band search at ss_cold: no band holds 2.69 GHz with VTUNE inside 0.5 to
+  1.3 V, so one target of 41 is missed (design notes, section 10.2).
+- Tuning slope at 1.62 V and -40 C: the curve is flat, then falls slightly,
+  above about 1.1 V, because no level can exceed vdd (design notes, section
+  7.9).
+- Band 1111 at fast NMOS, slow PMOS, low MIM, 1.62 V, -40 C starts at 2.318
+  GHz (design notes, section 8.5).
+- Gate oxide of the varactor's top slices at 1.98 V and -40 C: 2.34 V against
+  1.98 V (design notes, section 7.5).
+- The model's varactor tables are not compared with transistors away from
+  mid-rail (design review, M2).
+- A kept-code wake does not check that the temperature is unchanged since
+  the search (design review, M3).
+- Only the core is drawn; bias, drive and buffer are schematics.

@@ -1460,24 +1460,32 @@ The ff_hot miss is a near tie. On the model at ff_hot the target 2.66 GHz
 lies 19.2 MHz below band 0010 at mid-rail and 20.0 MHz above band 0011, half
 a count apart in a 1024-cycle window (1.5625 MHz a count), and the last
 comparison gave ties to the code of the successive approximation. A second
-attempt gives a tie to the faster code instead, whose VTUNE moves down from
-mid-rail, where the window leaves 0.49 V at 1.98 V against 0.31 V above.
-With the parameter files of one-corner model bench runs at ss_cold and
-ff_hot (extracted core) and the tt file of section 10.1, the search bench
-read 0, 1 and 0 misses and a worst excursion of 0.255, 0.81 (the clamped
-miss) and 0.286 V at tt, ss_cold and ff_hot. This rule was kept. The logic
-bench reads 0 failures with it. Its first form compared the two distances
-from the target in the deciding cycle, and the flow (slow corner, 5% derate)
-then missed setup by 0.20 ns on the path from the target port through both
-subtractions to code[0]. The distance of each count is now registered when
-the count is taken, and the flow reads 0.47 ns of setup slack and 0.12 ns of
-hold slack.
+attempt gave a tie to the faster code instead, whose VTUNE moves down from
+mid-rail, where the window leaves 0.49 V at 1.98 V against 0.31 V above. On
+the parameter files of one-corner runs it read 0 misses at ff_hot, but the
+clean-clone run, whose model has the wake delay of section 10.3, read 1
+again: the later wake moves the phase of clk_div against the window, the
+counts then read 12 and 13 in place of a tie, and 0011 is kept. Swept over
+13 phases of clk_div on that model (Icarus only), 13 of 17 phases missed.
+
+The rule now kept is the third search attempt: the faster code is kept
+unless the slower one is nearer by more than one count. On the parameter
+files of the clean-clone run the search bench reads 0, 1 and 0 misses and a
+worst excursion of 0.255, 0.81 (the clamped miss) and 0.286 V at tt,
+ss_cold and ff_hot, and a margin of one or two counts gave 0 misses at
+ff_hot over the 13 phases. The logic bench reads 0 failures. A first form of
+the tie rule compared the two distances from the target in the deciding
+cycle, and the flow (slow corner, 5% derate) then missed setup by 0.20 ns on
+the path from the target port through both subtractions to code[0]. The
+distance of each count is now registered when the count is taken, and with
+the one-count margin the flow reads 0.81 ns of setup slack and 0.12 ns of
+hold slack (one-corner run).
 
 The ss_cold miss is not the search's. A scan of the same ss_cold model over
 VTUNE (every code, 0.5 to 1.3 V in 1 mV steps, in a scratch Python copy of
 the model's equations) finds no band that holds 2.69 GHz: band 0011 ends at
 2.6858 GHz, flat from 1.2 V, and band 0010 starts at 2.6918 GHz at 0.5 V. A
-third attempt changed the band plan on the model alone, by scaling its
+band-plan attempt changed the band plan on the model alone, by scaling its
 tables. Every array step 3% smaller closes the gap, and so do the three
 varactor tables (each bank's change from mid-rail) 10% larger, though not 5%
 larger. Neither was carried to the circuit. On the same model the smaller
@@ -1486,8 +1494,13 @@ band already misses coverage_low by 18 MHz (section 8.5) would be some 13 MHz
 more. The larger tables would take KV at that crossing from 114.8 to about
 126 MHz/V against the limit of 120. Inside the kv and coverage limits
 the band plan leaves this 6 MHz gap at 1.62 V and -40 C, where the top of
-the curve is flat (section 7.9). In this analysis band_search at ss_cold is
-out of reach with the present varactor bias, and it stays open.
+the curve is flat (section 7.9). Inside the window the top four pairs of
+adjacent bands do not overlap at ss_cold (gaps of 0.18 to 6.7 MHz), and two
+of the gaps lie inside 2.30 to 2.70 GHz. The second, 2.6400 to 2.6402 GHz,
+holds no target, but 2.640 GHz is held by band 0100 at 1.2995 V, 0.5 mV
+inside the window. In this analysis
+band_search at ss_cold is out of reach with the present varactor bias, and
+it stays open.
 
 
 10.3 Wake delay of the model
@@ -1500,10 +1513,12 @@ drain bias. It now also takes the settling of the tank capacitance within 1%
 in a run of the macro under each code's balanced drive, at codes 0000 and
 1111. Runs of 150 ns cut off a slow tail and read 47.7, 49.6 and 43.0 ns;
 scratch runs of 500 ns at tt and ss_cold showed it, and the runs are now 300
-ns. The model bench then gives 50.0, 54.6 and 44.6 ns (one-corner runs,
-extracted core), against 53.4, 58.9 and 45.2 ns of the wake bench. The
-remaining 0.6 to 4.3 ns were not traced; the drive holds the full swing from
-the release, which the oscillator does not.
+ns. In the clean-clone run the model bench gives 49.95, 54.58 and 44.58 ns
+at tt, ss_cold and ff_hot (extracted core), and the wake bench on the whole
+VCO 48.95, 52.84 and 41.78 ns, so the model is 1.0 to 2.8 ns late. Earlier
+development runs of the wake bench had read 53.4, 58.9 and 45.2 ns. The
+difference was not traced; the drive holds the full swing from the release,
+which the oscillator does not.
 
 11 CI run time
 ==============
@@ -1554,7 +1569,29 @@ the aim is stated for 8 cores.
 The midstep bench starts the tank with the current kick of the bands bench
 in place of the noise source, whose breakpoints every 100 ps lengthen the
 run; at tt the overlap moved by 0.08 MHz. A shorter 1.4 V plateau (35 ns)
-was tried and not kept, because band 1000 then read 3.4 MHz low. The model
-bench and the bands bench start first, with the flow beside them, and every
-ngspice run of the model bench waits for one slot of its own, so the three
-configurations run 6, 2 and 1 jobs.
+was tried and not kept, because band 1000 then read 3.4 MHz low.
+
+11.4 Clean-clone runs
+---------------------
+
+With the new fault and the midstep kick, the configurations at 6, 2 and 1
+jobs, and the model bench on one ngspice process a corner, the clean-clone
+run passed in 2596 s. Its make prefix (unit tests, netlists, layout and
+extraction) took about 1.5 minutes. Sign-off starts the benches in the
+order of the specification's rows, not in the order of the configuration,
+so the bands (21 minutes, 1227 to 1258 s a corner) and midstep benches
+started first, then wake, current, powerdown, function and startup, and the
+model bench only when the bands had finished. The three model runs then
+took 1199 to 1240 s, with only each other beside them for their last 15
+minutes, and the run ended about 20 minutes after the bands. The crossings
+configuration had finished after 17 minutes and the core's after 3. The
+faults took 41 s.
+
+The model bench now runs three ngspice processes a corner, since the cores
+are mostly free when it starts. The next clean-clone run (commit 7ca6ef7,
+empty HOME) passed in 1962 s: the bands bench took 1171 to 1188 s, the model
+bench 603 to 613 s from the bands' end, and the flow, last in the rows'
+order, ended a minute after the model. The run still misses the 30-minute
+aim by about 3 minutes. The bands bench is the longest single run and the
+model cannot start before it ends; splitting its sixteen codes over several
+ngspice processes would shorten the run, and was not done.

@@ -424,3 +424,71 @@ listed in the table below, with what was done about each.
      - minor
      - stated in the datasheet's port table and model section
      - none
+
+7 Review of the search rule, the kept code and the model's wake
+================================================================
+
+A fresh reviewer was given the specification and the changed plan: a tie in
+the search's last comparison given to the faster code, the kept code tied to
+the target of its search, the model's wake delay taken as the later of the
+tail and start-up time and the settling of the tank capacitance under a
+balanced drive, the midstep bench started by a current kick, and the
+circuit fault of the model replaced by bit 3 with seven units. It read the
+RTL, the model and its bench, and ran Icarus only, with the parameter files
+of one-corner model bench runs. The faults it found are listed in the table
+below, with what was done about each.
+
+.. list-table:: Faults of the search rule, the kept code and the model's wake
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - N1
+     - the tie rule does not mend ff_hot: with the model of the new wake
+       delay, 2.66 GHz (target 1702) counts 12 or 13 from each band with
+       the phase of clk_div, and 13 of 17 phases keep code 0011, which needs
+       1.3102 V; the clean-clone run read band_search 1 at ff_hot
+     - high
+     - the faster code is kept unless the slower one is nearer by more than
+       one count; on the clean-clone run's parameter files the search bench
+       reads 0, 1 and 0 misses, and the reviewer's 13-phase sweep 0 misses
+       at ff_hot with a margin of one or two counts
+     - row band_search; the search bench still runs one phase of clk_div
+   * - N2
+     - at ss_cold the top four pairs of bands do not overlap inside 0.5 to
+       1.3 V; besides the 2.69 GHz miss, 2.640 GHz is held by band 0100 at
+       1.2995 V, 0.5 mV inside the window, on a flat part of the curve
+     - medium
+     - not fixed; stated in the design notes (section 10.2) and in the
+       pending entry of band_search
+     - row band_search at ss_cold (open)
+   * - N3
+     - the model's wake delay is taken over a 300 ns run, and at ss_cold a
+       500 ns run reads 56.25 ns against 54.58 ns; the drive holds the full
+       swing from the release, which the oscillator does not
+     - medium
+     - not fixed; in the clean-clone run the model reads 49.95, 54.58 and
+       44.58 ns against the wake bench's 48.95, 52.84 and 41.78 ns, 1.0 to
+       2.8 ns late rather than early
+     - tests/test_model.py; no row compares the two
+   * - N4
+     - the bit-3 fault runs only in the core configuration and never
+       through the model bench, so no run shows the model's c_step3_f move;
+       scaled by 7/8 in the parameter files it changes no band_search figure
+     - medium
+     - not changed; the fault is caught by the core's mid-code step ratio,
+       the shortest row that sees it, and the model bench was not run on a
+       patched copy
+     - row midstep_ratio (fault bit3_units)
+   * - N5
+     - a refresh search at the kept code's own target that ends in fail
+       leaves the old code kept, so the next keep raises done on it without
+       a count
+     - low
+     - a search that ends in fail drops the kept code
+     - row logic_bench, case "keep after a failed refresh", which fails on
+       the RTL before the change

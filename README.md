@@ -119,31 +119,47 @@ folders (it needs matplotlib, which CI does not use).
 The table below gives each row of the specification, and the project's
 tuning_slope row, with its worst figure at each locked corner, from the
 sign-off run `signoff run signoff/vco.toml` of `.ci/run` on a clean clone
-(commit bd50f56). Every VCO row runs on the drawn core's merged extraction (Magic, C
-only), with the bias, drive and buffer as schematics; model_agreement and
-band_search come from the model bench on the same netlists, and the logic
-and flow rows from Icarus and the OpenROAD flow. The mid-code overlap is the
-worst of ten fixed-seed mismatch samples. An empty cell is a corner at which
-the specification does not state the row. The phase noise is an estimate
-from .noise, the tank loss and a transient's amplitude.
+with an empty HOME (commit 7ca6ef7). Every VCO row runs on the drawn core's
+merged extraction (Magic, C only), with the bias, drive and buffer as
+schematics; model_agreement and band_search come from the model bench on the
+same netlists, and the logic and flow rows from Icarus and the OpenROAD flow.
+The mid-code overlap is the worst of ten fixed-seed mismatch samples. An
+empty cell is a corner at which the specification does not state the row.
+The phase noise is a stretch row, an estimate from .noise, the tank loss and
+a transient's amplitude.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | coverage_low | at most 2.3 | GHz | 2.202 | 2.165 | 2.233 |
 | coverage_high | at least 2.7 | GHz | 2.822 | 2.855 | 2.784 |
-| band_overlap | at least 15 | MHz | 25.3 | 17.9 | 25.9 |
-| kv | at most 120 | MHz/V | 81.2 | 109.0 | 65.5 |
-| amplitude | at least 0.6 | V | 0.997 | 1.186 | 0.795 |
-| tuning_slope (project row) | at least 0 | MHz/V | 18.1 | -6.7 | 30.9 |
+| band_overlap | at least 15 | MHz | 25.33 | 17.89 | 25.88 |
+| midstep_overlap | at least 15 | MHz | 32.16 | 28.86 | 30.23 |
+| kv | at most 120 | MHz/V | 81.16 | 109 | 65.52 |
+| amplitude | at least 0.6 | V | 0.9974 | 1.186 | 0.7954 |
+| wake_amplitude | at most 100 | ns | 11.19 | 16.47 | 10.79 |
+| wake_frequency | at most 100 | ns | 48.95 | 52.84 | 41.78 |
+| active_current | at most 9.5 | mA | 4.991 |  |  |
+| powerdown_current | at most 2 | uA |  |  | 0.5006 |
+| function_typical | at least 16 |  | 16 |  |  |
+| powerdown_typical | at least 1 |  | 1 |  |  |
+| function_corners | at least 16 |  | 16 | 16 | 16 |
+| startup | at least 2 |  | 3.255 | 4.012 | 2.549 |
+| model_agreement | at most 1 | % | 0.1576 | 0.0972 | 0.1833 |
+| band_search | at most 0 |  | 0 | 1 | 0 |
+| logic_bench | at most 0 |  | 0 |  |  |
+| logic_reset | at most 0 |  | 0 |  |  |
+| flow_setup | at least 0 | ns | 0.81 |  |  |
+| flow_hold | at least 0 | ns | 0.12 |  |  |
+| flow_routing | at most 0 |  | 0 |  |  |
+| phase_noise | at most -110 | dBc/Hz | -121.6 | -124.3 | -118.9 |
+| tuning_slope (project row) | at least 0 | MHz/V | 18.05 | -6.665 | 30.86 |
 
-The other rows of this run had not finished when this was written. In the
-one-corner runs of development (`signoff sim signoff/vco.toml BENCH --corner
-C`, extracted core) they read: model_agreement 0.158, 0.097 and 0.183% and
-band_search 0, 1 and 1 misses at tt, ss_cold and ff_hot; wake_frequency
-53.4, 58.9 and 45.2 ns; startup 3.37 at tt and 2.63 at ff_hot; 16 bands
-running at ff_hot; midstep_overlap at least 30.9 MHz over the mismatch
-samples at ss_cold; logic 0 failures and 0 reset unknowns; flow setup slack
-0.26 ns, hold slack 0.11 ns, 0 routing violations.
+In the same run the model's error against the transistors at VTUNE vdd/2 was
++0.022, -0.049, +0.013 and +0.158% at codes 0000, 0101, 1010 and 1111 at tt,
++0.004, -0.097, -0.031 and +0.075% at ss_cold, and +0.017, -0.036, +0.029
+and +0.183% at ff_hot. The search's worst VTUNE excursion from mid-rail over
+the 41 targets was 0.255 V at tt and 0.286 V at ff_hot; at ss_cold it is
+0.81 V, the clamped figure of the one target that no band holds.
 
 The crossings configuration runs the band ends (codes 0000, 0111, 1000 and
 1111) and the device-voltage bench at five corners where MOS, MIM, supply and
@@ -173,17 +189,21 @@ fingers instead of 80) against the startup row,
 `tests/faults/array_slot.patch` (a bit-2 slot of the array's layout typed as
 bit 3) against LVS, `tests/faults/bit3_units.patch` (bit 3 given seven units
 a side in both the schematic and the layout, which LVS cannot see, and which
-moves the model's bit-3 step) against the core's mid-code step ratio, and
-`tests/faults/logic_window.patch` (a count window one cycle long) against
-the logic bench.
+moves the bit-3 step that the model reads) against the core's mid-code step
+ratio, and `tests/faults/logic_window.patch` (a count window one cycle
+long) against the logic bench. All four were caught in that run.
 
-The previous clean-clone run took about 56 minutes and failed: its bands bench timed out at 30 minutes under an oversubscribed machine, and the tail fault was built without its extraction. Both were mended before this run, whose time was not known when this was written. CI does not yet meet its 30-minute aim.
+The whole of `.ci/run` took 1962 s (32.7 minutes) on 8 cores in that run,
+against the aim of 30 minutes. The bands bench (20 minutes a corner) and the
+model bench, which sign-off starts only after it, set the length (design
+notes, section 11).
 
 ## 5 Open items
 
 Everything not met or not built stands in `signoff/pending`, which the
-sign-off run prints. The main open items are the band search at ss_cold and
-ff_hot (one target of 41 at each), the tuning slope at 1.62 V and -40 C, the
-bottom band at fast NMOS and slow PMOS with low MIM at 1.62 V and -40 C, the
-oxide stress on the varactor's top slices at 1.98 V and -40 C, four faults
-of the last design review, and the CI time.
+sign-off run prints. The main open items are the band search at ss_cold (one
+target of 41 that no band holds inside the search window), the tuning slope
+at 1.62 V and -40 C, the bottom band at fast NMOS and slow PMOS with low MIM
+at 1.62 V and -40 C, the oxide stress on the varactor's top slices at 1.98 V
+and -40 C, three faults of the design review (M2, the temperature part of M3,
+and M5), and the CI time.

@@ -221,17 +221,38 @@ module vco_cal_tb;
     release_start();
   endtask
 
-  // Keep with a target other than the kept code's must search again
-  task automatic retarget_case(string name, real hz);
-    logic [3:0] previous;
-    bit         pass;
-    previous = got_code;
-    attempt(count_of(hz), 1'b1);
-    pass = got_done && !got_fail && !got_pd && hold_raised && elapsed_s > 40e-6
-        && got_code !== previous && code_fits(got_code, real'(count_of(hz)));
+  // Keep that must run the whole search for hz
+  function automatic bit searched_for(real hz);
+    return got_done && !got_fail && !got_pd && hold_raised && elapsed_s > 40e-6
+        && code_fits(got_code, real'(count_of(hz)));
+  endfunction
+
+  task automatic keep_report(string name, bit pass, logic [3:0] previous);
     report(name, pass, $sformatf("code previous %4b, hold_vtune raised %0d, %s",
                                  previous, hold_raised, outcome()));
     release_start();
+  endtask
+
+  // A search that times out keeps the old code, and keep must then search
+  task automatic keep_after_fail_case(string name, real hz);
+    logic [3:0] previous;
+    bit         pass;
+    previous   = got_code;
+    div_enable = 1'b0;
+    attempt(count_of(hz), 1'b0);
+    release_start();
+    div_enable = 1'b1;
+    pass = got_fail && got_code === previous;
+    attempt(count_of(hz), 1'b1);
+    keep_report(name, pass && searched_for(hz), previous);
+  endtask
+
+  // Keep with a target other than the kept code's must search again
+  task automatic retarget_case(string name, real hz);
+    logic [3:0] previous;
+    previous = got_code;
+    attempt(count_of(hz), 1'b1);
+    keep_report(name, searched_for(hz) && got_code !== previous, previous);
   endtask
 
   // -------------------------------------------------------------------------
@@ -355,35 +376,12 @@ module vco_cal_tb;
     // Kept code, target moved from 2.70 to 2.30 GHz
     retarget_case("keep, target 2.70 to 2.30 GHz", 2.30e9);
 
-    // Keep after a search that timed out
-    previous   = got_code;
-    div_enable = 1'b0;
-    attempt(count_of(2.70e9), 1'b0);
-    release_start();
-    div_enable = 1'b1;
-    pass = got_fail && got_code === previous;
-    attempt(count_of(2.70e9), 1'b1);
-    pass &= got_done && !got_fail && !got_pd && hold_raised && elapsed_s > 40e-6
-         && code_fits(got_code, real'(count_of(2.70e9)));
-    report("keep after a failed search", pass, $sformatf("code previous %4b, hold_vtune raised %0d, %s",
-                                                         previous, hold_raised, outcome()));
-    release_start();
-
-    // Keep after a failed refresh at the kept code's own target
+    // Keep after a search that timed out, at another target and at the
+    // kept code's own
+    keep_after_fail_case("keep after a failed search", 2.70e9);
     attempt(count_of(2.30e9), 1'b0);
     release_start();
-    previous   = got_code;
-    div_enable = 1'b0;
-    attempt(count_of(2.30e9), 1'b0);
-    release_start();
-    div_enable = 1'b1;
-    pass = got_fail && got_code === previous;
-    attempt(count_of(2.30e9), 1'b1);
-    pass &= got_done && !got_fail && !got_pd && hold_raised && elapsed_s > 40e-6
-         && code_fits(got_code, real'(count_of(2.30e9)));
-    report("keep after a failed refresh", pass, $sformatf("code previous %4b, hold_vtune raised %0d, %s",
-                                                          previous, hold_raised, outcome()));
-    release_start();
+    keep_after_fail_case("keep after a failed refresh", 2.30e9);
 
     // Window length against a fixed clk_div, 3993.6 counts a window
     div_fixed_hz = FIXED_DIV_HZ;

@@ -275,6 +275,11 @@ timeout that ends in fail. start is a level, and dropping it returns the
 VCO to power-down and clears done and fail. target must be held during a
 search.
 
+A code holds its target only near the die temperature at which its search
+ran. A band can move with temperature by more than the room that VTUNE has
+above the search window, so the search must be run again after the die
+temperature has moved.
+
 10 Duty-cycled wake
 ===================
 
@@ -357,8 +362,10 @@ and the design notes hold the attempts.
   7.9).
 - Band 1111 at fast NMOS, slow PMOS, low MIM, 1.62 V, -40 C starts at 2.318
   GHz (design notes, section 8.5).
-- Gate oxide of the varactor's top slices at 1.98 V and -40 C: 2.34 V against
-  1.98 V (design notes, section 7.5).
+- Gate oxide of the varactor slices: their gate-to-well voltage exceeds 1.98 V
+  at 1.98 V supply at both ends of the temperature range (2.34 V at ss and
+  -40 C, 2.164 V at sf and 85 C), and it also exceeds 1.98 V at typical
+  (about 2.0 V at tt, 1.8 V and 27 C, design notes, section 7.5).
 - The model's varactor tables are not compared with transistors away from
   mid-rail (design review, M2).
 - A kept-code wake does not check that the temperature is unchanged since

@@ -201,9 +201,16 @@ notes, section 11).
 ## 5 Open items
 
 Everything not met or not built stands in `signoff/pending`, which the
-sign-off run prints. The main open items are the band search at ss_cold (one
-target of 41 that no band holds inside the search window), the tuning slope
-at 1.62 V and -40 C, the bottom band at fast NMOS and slow PMOS with low MIM
-at 1.62 V and -40 C, the oxide stress on the varactor's top slices at 1.98 V
-and -40 C, three faults of the design review (M2, the temperature part of M3,
-and M5), and the CI time.
+sign-off run prints. The main open items are the following.
+
+- The band search at ss_cold misses one target of 41, which no band holds
+  inside the search window.
+- The tuning slope is slightly negative at 1.62 V and -40 C.
+- The bottom band starts above 2.30 GHz at fast NMOS and slow PMOS with low
+  MIM at 1.62 V and -40 C.
+- The varactor slices' gate-to-well voltage exceeds 1.98 V at 1.98 V supply
+  at both temperature ends (2.34 V at ss and -40 C, 2.164 V at sf and 85 C),
+  and also exceeds it at typical (about 2.0 V, design notes, section 7.5).
+- Three faults of the design review are open (M2, the temperature part of
+  M3, and M5).
+- CI takes longer than its 30-minute aim.

@@ -15,7 +15,7 @@ SOURCES   = $(wildcard xschem/*.sch xschem/*.sym)
 XSCHEM    = xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout extracted test unit signoff crossings clean
+.PHONY: all netlists layout extracted test unit signoff crossings wake-pulses clean
 
 all: netlists
 
@@ -67,7 +67,7 @@ test: unit signoff
 unit:
 	python3 -m unittest discover -s tests -v
 
-# The three configurations run side by side, each into its own log, and the
+# The four configurations run side by side, each into its own log, and the
 # logs are printed whole at the end so that their verdict lines stay apart.
 # Every deck bench runs one ngspice process; the model bench, which starts
 # late, runs three of its own for each corner.
@@ -77,15 +77,20 @@ signoff: netlists layout extracted
 	@mkdir -p $(LOGS)
 	@signoff run -j 1 signoff/vco_core.toml > $(LOGS)/vco_core.log 2>&1 & core=$$!; \
 	signoff run -j 2 signoff/crossings.toml > $(LOGS)/crossings.log 2>&1 & crossings=$$!; \
+	signoff run -j 4 signoff/wake_pulses.toml > $(LOGS)/wake_pulses.log 2>&1 & pulses=$$!; \
 	signoff run -j 6 signoff/vco.toml > $(LOGS)/vco.log 2>&1; vco=$$?; \
-	wait $$core; core=$$?; wait $$crossings; crossings=$$?; \
-	cat $(LOGS)/vco_core.log $(LOGS)/crossings.log $(LOGS)/vco.log; \
-	echo "exit codes: vco_core $$core, crossings $$crossings, vco $$vco"; \
-	test $$core -eq 0 && test $$crossings -eq 0 && test $$vco -eq 0
+	wait $$core; core=$$?; wait $$crossings; crossings=$$?; wait $$pulses; pulses=$$?; \
+	cat $(LOGS)/vco_core.log $(LOGS)/crossings.log $(LOGS)/wake_pulses.log $(LOGS)/vco.log; \
+	echo "exit codes: vco_core $$core, crossings $$crossings, wake_pulses $$pulses, vco $$vco"; \
+	test $$core -eq 0 && test $$crossings -eq 0 && test $$pulses -eq 0 && test $$vco -eq 0
 
 # Band ends and device voltages at the process crossings alone
 crossings: netlists layout extracted
 	signoff run signoff/crossings.toml
+
+# Wake-up after short power-down pulses alone
+wake-pulses: netlists layout extracted
+	signoff run signoff/wake_pulses.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -82,27 +82,34 @@ def wake_times(path, min_amplitude=0.05, span=1):
     return (grown - release) * 1e9, (locked - release) * 1e9
 
 
-def measure(folder, min_amplitude=0.05, span=1):
-    times = {code: wake_times(Path(folder) / wake_file(code), min_amplitude, span) for code in CODES}
+def measure(folder, min_amplitude=0.05, span=1, files=None):
+    """Worst of the code files, or of the given files, each holding one release."""
+    names = files or [wake_file(code) for code in CODES]
+    times = [wake_times(Path(folder) / name, min_amplitude, span) for name in names]
     figures = [
-        ("amplitude_ns", max(grown for grown, _ in times.values())),
-        ("frequency_ns", max(locked for _, locked in times.values())),
+        ("amplitude_ns", max(grown for grown, _ in times)),
+        ("frequency_ns", max(locked for _, locked in times)),
     ]
-    for code, (grown, locked) in times.items():
-        figures.append((f"code{code:02d}_amplitude_ns", grown))
-        figures.append((f"code{code:02d}_frequency_ns", locked))
+    if not files:
+        for code, (grown, locked) in zip(CODES, times):
+            figures.append((f"code{code:02d}_amplitude_ns", grown))
+            figures.append((f"code{code:02d}_frequency_ns", locked))
     return figures
 
 
 def main(argv=None):
-    arguments = post.parser("Wake-up figures from wake_code00.dat and wake_code15.dat.", settle=False)
+    arguments = post.parser("Wake-up figures from wake_code00.dat and wake_code15.dat, "
+                             "or from the files given.", settle=False)
     arguments.add_argument("--min-amplitude", type=float, default=0.05,
                            help="final differential amplitude, V, below which the tank counts as stopped")
     arguments.add_argument("--cycles", type=int, default=1,
                            help="cycles averaged in each frequency point")
+    arguments.add_argument("--file", action="append", dest="files",
+                           help="wrdata file with one release, in place of the two code files "
+                                "(repeat for several)")
     arguments = arguments.parse_args(argv)
     return post.run("post_wake", lambda: measure(arguments.dir, arguments.min_amplitude,
-                                                 arguments.cycles))
+                                                 arguments.cycles, arguments.files))
 
 
 if __name__ == "__main__":

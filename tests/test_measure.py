@@ -477,12 +477,21 @@ class MidstepTest(Folder):
 RELEASE = 10e-9
 
 
-def write_wake(path, amplitude_tau, frequency_step, frequency_tau, swing=0.8, released=True):
-    """Release at 10 ns; sampled finer than elsewhere, as ngspice does, for per-cycle periods."""
+def write_wake(path, amplitude_tau, frequency_step, frequency_tau, swing=0.8, released=True,
+               rise=None, again=None):
+    """Release at 10 ns; sampled finer than elsewhere, as ngspice does, for per-cycle periods.
+
+    With rise, pd is low before that time, as in a power-down pulse; with again, it rises
+    once more at that time.
+    """
     def state(t, phase):
         pd = VDD
+        if rise is not None and t < rise:
+            pd = 0.0
         if released and t > RELEASE:
             pd = max(0.0, VDD * (1 - (t - RELEASE) / 0.2e-9))
+        if again is not None and t > again:
+            pd = VDD
         after = max(t - RELEASE, 0.0) if released else 0.0
         envelope = swing * (1 - math.exp(-after / amplitude_tau))
         rate = 2.5e9 * (1 + frequency_step * math.exp(-after / frequency_tau))
@@ -518,6 +527,60 @@ class WakeTest(Folder):
     def test_missing_file_fails(self):
         write_wake(self.folder / "wake_code00.dat", 12e-9, 0.04, 15e-9)
         self.assertFails("post_wake.py", "wake_code15.dat: file missing")
+
+
+class WakePulseTest(Folder):
+    """A power-down pulse from 6 to 10 ns, read through --file."""
+
+    def run_files(self, *names):
+        command = [sys.executable, str(ROOT / "measure" / "post_wake.py"), "--dir", str(self.folder)]
+        for name in names:
+            command += ["--file", name]
+        return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=120)
+
+    def test_pulse_known_answer(self):
+        write_wake(self.folder / "wake_pulse.dat", 12e-9, 0.04, 15e-9, rise=6e-9)
+        result = self.run_files("wake_pulse.dat")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = figures_of(result.stdout)
+        self.assertEqual(set(figures), {"amplitude_ns", "frequency_ns"})
+        self.assertAlmostEqual(figures["amplitude_ns"], 12 * math.log(10), delta=0.8)
+        self.assertAlmostEqual(figures["frequency_ns"], 15 * math.log(8), delta=0.8)
+
+    def test_worst_of_files_in_both_orders(self):
+        slow_amplitude = (25e-9, -0.04, 8e-9)
+        slow_frequency = (12e-9, 0.04, 15e-9)
+        for first, second in ((slow_amplitude, slow_frequency), (slow_frequency, slow_amplitude)):
+            write_wake(self.folder / "first.dat", *first, rise=6e-9)
+            write_wake(self.folder / "second.dat", *second, rise=6e-9)
+            figures = dict(post_wake.measure(self.folder, files=["first.dat", "second.dat"]))
+            self.assertAlmostEqual(figures["amplitude_ns"], 25 * math.log(10), delta=0.8)
+            self.assertAlmostEqual(figures["frequency_ns"], 15 * math.log(8), delta=0.8)
+
+    def test_second_rise_fails(self):
+        write_wake(self.folder / "wake_pulse.dat", 12e-9, 0.04, 15e-9, rise=6e-9, again=300e-9)
+        result = self.run_files("wake_pulse.dat")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertRegex(result.stderr, "pd rises again at 300")
+
+    def test_missing_file_fails(self):
+        write_wake(self.folder / "wake_code00.dat", 12e-9, 0.04, 15e-9)
+        write_wake(self.folder / "wake_code15.dat", 12e-9, 0.04, 15e-9)
+        result = self.run_files("wake_pulse.dat")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertRegex(result.stderr, "wake_pulse.dat: file missing")
+
+    def test_garbled_file_fails(self):
+        write_wake(self.folder / "wake_pulse.dat", 12e-9, 0.04, 15e-9, rise=6e-9)
+        lines = (self.folder / "wake_pulse.dat").read_text().splitlines()
+        lines[400] = lines[400].replace("e", "x", 1)
+        (self.folder / "wake_pulse.dat").write_text("\n".join(lines) + "\n")
+        result = self.run_files("wake_pulse.dat")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertRegex(result.stderr, "line 401: not a number")
 
 
 # ---------------------------------------------------------------------------

@@ -377,6 +377,55 @@ the second level generator was 50 mV at code 0000, so the 1 pF bypass sets
 it and not the level drive. This is not fixed. A larger bypass lengthens the
 level settling at wake-up, so the two are to be sized together.
 
+6.3 Levels drained by a short power-down
+----------------------------------------
+
+The wake bench releases pd from the operating point, so every release it
+sees follows a long power-down. The ``wake_pulses`` configuration releases
+pd after pulses of 4, 10, 20 and 30 ns from a settled oscillation. On the
+previous bias cell its tt runs (extracted core) read 226 and 390 ns to the
+frequency at code 0000 after the 4 and 10 ns pulses, and 183 ns at code 1111
+after 4 ns, against the specification's 100 ns. After 20 and 30 ns it read
+44 and 50 ns. The amplitude reached 90% after about 41 ns in every short
+case. ss_cold and ff_hot were not run on that cell.
+
+The level clamps and the followers, whose string loses its supply in
+power-down, drained lvl0 to lvl3 within about 10 ns, while the precharge
+window fired at release only once its RC had run down, which takes pd high
+for about 12 ns at tt. After a shorter pulse the levels, with up to 3.9 pF
+of bypass each, climbed back on their 10 uA sources, and the varactor steps
+followed them for several hundred nanoseconds.
+
+Two changes were made to the bias cell. The figures below come from whole-VCO
+runs assembled outside the sign-off from the same netlists and model
+includes (extracted core, seed 1, 14 ps step), with pd rising 60 ns after a
+start from the operating point and the final value read 300 ns after the
+release.
+
+1. The string header and the clamps of the levels, mid, voff and the voff
+   replica now act on a deep power-down, pd gated by the drained window RC,
+   which follows pd's rise after 12.3 ns at tt, 18.9 ns at ss_cold and 9.3 ns
+   at ff_hot and its fall at once. The level window therefore fires exactly
+   when the levels were drained, and its length follows how far the RC fell,
+   as does the drain. At tt, code 0000, the frequency then settled within 45
+   to 53 ns after pulses of 4 to 30 ns, but the amplitude took 41 ns after
+   the pulses that did not reach the deep power-down, because the tail gate,
+   clamped by pd, then recovered on ibias alone (0.74 V 30 ns after the
+   release against 0.81 V).
+2. The tail precharge now has a window of its own, with the same RC, whose
+   capacitor an NMOS empties whenever pd is high, so it fires at every
+   release. At tt, ss_cold and ff_hot, code 0000 with pulses of 4 to 30 ns
+   (1 to 2 ns apart around each corner's deep delay) and code 1111 with 4
+   and 12 ns, the amplitude reached 90% within 7.6 to 13.8 ns and the
+   frequency settled within 17.5 to 47.0 ns. Pulses that end just after the
+   deep power-down begins were no slower than longer ones (at ss_cold 34.0,
+   39.3, 41.4 and 44.3 ns after 19, 20, 21 and 23 ns).
+
+The pulse bench runs at a 14 ps step. Against 7 ps, two of the runs above read
+46.5 and 44.6 ns (tt, code 0000, 20 ns) and 22.3 and 22.5 ns (ss_cold, code
+1111, 10 ns), because the frequency is compared with its own value 500 ns
+after the release.
+
 7 Tuning curve at every corner
 ==============================
 

@@ -55,7 +55,7 @@ C {lab_pin.sym} 2480 170 0 0 {name=l22 sig_type=std_logic lab=win_n}
 C {lab_pin.sym} 2480 230 0 0 {name=l23 sig_type=std_logic lab=mwin_stack}
 C {lab_pin.sym} 2440 200 0 0 {name=l24 sig_type=std_logic lab=pd_n}
 C {lab_pin.sym} 2480 200 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {window, active low} 2505 240 0 0 0.2 0.2 {}
+T {level window, active low} 2505 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2820 200 0 0 {name=Mwinnb L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2840 170 0 0 {name=l26 sig_type=std_logic lab=mwin_stack}
 C {lab_pin.sym} 2840 230 0 0 {name=l27 sig_type=std_logic lab=vss}
@@ -71,17 +71,6 @@ C {lab_pin.sym} 680 430 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 490 0 0 {name=l35 sig_type=std_logic lab=win_n}
 C {lab_pin.sym} 640 460 0 0 {name=l36 sig_type=std_logic lab=win_rc_n}
 C {lab_pin.sym} 680 460 0 0 {name=l37 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 460 0 0 {name=Mwnin L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 430 0 0 {name=l38 sig_type=std_logic lab=win}
-C {lab_pin.sym} 1040 490 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 460 0 0 {name=l40 sig_type=std_logic lab=win_n}
-C {lab_pin.sym} 1040 460 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {drives the window switches} 1065 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 460 0 0 {name=Mwnip L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1400 430 0 0 {name=l42 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1400 490 0 0 {name=l43 sig_type=std_logic lab=win}
-C {lab_pin.sym} 1360 460 0 0 {name=l44 sig_type=std_logic lab=win_n}
-C {lab_pin.sym} 1400 460 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 460 0 0 {name=Mrunna L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 430 0 0 {name=l46 sig_type=std_logic lab=run}
 C {lab_pin.sym} 1760 490 0 0 {name=l47 sig_type=std_logic lab=vss}
@@ -91,7 +80,7 @@ T {ibias to the filter after the window} 1785 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 460 0 0 {name=Mrunnb L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 430 0 0 {name=l50 sig_type=std_logic lab=run}
 C {lab_pin.sym} 2120 490 0 0 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 460 0 0 {name=l52 sig_type=std_logic lab=win}
+C {lab_pin.sym} 2080 460 0 0 {name=l52 sig_type=std_logic lab=twin}
 C {lab_pin.sym} 2120 460 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2460 460 0 0 {name=Mrunpa L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2480 430 0 0 {name=l54 sig_type=std_logic lab=vdd}
@@ -101,7 +90,7 @@ C {lab_pin.sym} 2480 460 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2820 460 0 0 {name=Mrunpb L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2840 430 0 0 {name=l58 sig_type=std_logic lab=mrun_stack}
 C {lab_pin.sym} 2840 490 0 0 {name=l59 sig_type=std_logic lab=run}
-C {lab_pin.sym} 2800 460 0 0 {name=l60 sig_type=std_logic lab=win}
+C {lab_pin.sym} 2800 460 0 0 {name=l60 sig_type=std_logic lab=twin}
 C {lab_pin.sym} 2840 460 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 720 0 0 {name=Mrnin L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 690 0 0 {name=l62 sig_type=std_logic lab=run_n}
@@ -158,13 +147,13 @@ T {Tail gate precharge} 240 1120 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1240 0 0 {name=Mswn L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1210 0 0 {name=l95 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 1270 0 0 {name=l96 sig_type=std_logic lab=nwin}
-C {lab_pin.sym} 280 1240 0 0 {name=l97 sig_type=std_logic lab=win}
+C {lab_pin.sym} 280 1240 0 0 {name=l97 sig_type=std_logic lab=twin}
 C {lab_pin.sym} 320 1240 0 0 {name=l98 sig_type=std_logic lab=vss}
 T {steers ibias in the window} 345 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 1240 0 0 {name=Mswp L=0.25 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 1210 0 0 {name=l99 sig_type=std_logic lab=nwin}
 C {lab_pin.sym} 680 1270 0 0 {name=l100 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 640 1240 0 0 {name=l101 sig_type=std_logic lab=win_n}
+C {lab_pin.sym} 640 1240 0 0 {name=l101 sig_type=std_logic lab=twin_n}
 C {lab_pin.sym} 680 1240 0 0 {name=l102 sig_type=std_logic lab=vdd}
 T {steers ibias in the window} 705 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 1240 0 0 {name=Mdw L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -176,7 +165,7 @@ T {same as Md, off the filter} 1065 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 1240 0 0 {name=Mcw L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 1210 0 0 {name=l107 sig_type=std_logic lab=nwin}
 C {lab_pin.sym} 1400 1270 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1360 1240 0 0 {name=l109 sig_type=std_logic lab=win_n}
+C {lab_pin.sym} 1360 1240 0 0 {name=l109 sig_type=std_logic lab=twin_n}
 C {lab_pin.sym} 1400 1240 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {holds nwin outside the window} 1425 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 1240 0 0 {name=Mref L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -188,7 +177,7 @@ T {4x reference, 200 uA in the window} 1785 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1240 0 0 {name=Mrefs L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1210 0 0 {name=l115 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2120 1270 0 0 {name=l116 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 2080 1240 0 0 {name=l117 sig_type=std_logic lab=win}
+C {lab_pin.sym} 2080 1240 0 0 {name=l117 sig_type=std_logic lab=twin}
 C {lab_pin.sym} 2120 1240 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {on only in the window} 2145 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2460 1240 0 0 {name=Mpb L=0.5 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -200,7 +189,7 @@ T {wide for headroom at ss, 1.62 V} 2505 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2820 1240 0 0 {name=Mpbu L=0.25 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2840 1210 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2840 1270 0 0 {name=l124 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 2800 1240 0 0 {name=l125 sig_type=std_logic lab=win}
+C {lab_pin.sym} 2800 1240 0 0 {name=l125 sig_type=std_logic lab=twin}
 C {lab_pin.sym} 2840 1240 0 0 {name=l126 sig_type=std_logic lab=vdd}
 T {turns Mpc off before npd opens} 2865 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=Mpc L=0.5 W=160 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -218,14 +207,14 @@ T {24x Md, precharges low to offset the turn-off kick} 705 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 1500 0 0 {name=Mpds L=0.15 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 1470 0 0 {name=l135 sig_type=std_logic lab=npd}
 C {lab_pin.sym} 1040 1530 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 1500 0 0 {name=l137 sig_type=std_logic lab=win}
+C {lab_pin.sym} 1000 1500 0 0 {name=l137 sig_type=std_logic lab=twin}
 C {lab_pin.sym} 1040 1500 0 0 {name=l138 sig_type=std_logic lab=vss}
 T {25 mV drop at 1 mA} 1065 1540 0 0 0.2 0.2 {}
 T {Mid-rail and level string} 240 1640 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1760 0 0 {name=Mh L=0.25 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1730 0 0 {name=l139 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 1790 0 0 {name=l140 sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 280 1760 0 0 {name=l141 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 280 1760 0 0 {name=l141 sig_type=std_logic lab=deep}
 C {lab_pin.sym} 320 1760 0 0 {name=l142 sig_type=std_logic lab=vdd}
 T {string header, under 5 mV drop} 345 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 660 1760 0 0 {name=Rs1 W=0.35 L=28 model=res_high_po spiceprefix=X mult=1}
@@ -265,7 +254,7 @@ T {60 fF, taps settle inside the window} 2145 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2460 2020 0 0 {name=Mcm L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2480 1990 0 0 {name=l181 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 2480 2050 0 0 {name=l182 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2440 2020 0 0 {name=l183 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2440 2020 0 0 {name=l183 sig_type=std_logic lab=deep}
 C {lab_pin.sym} 2480 2020 0 0 {name=l184 sig_type=std_logic lab=vss}
 T {clamp} 2505 2060 0 0 0.2 0.2 {}
 T {voff follower} 240 2160 0 0 0.5 0.5 {}
@@ -303,13 +292,13 @@ T {0.24 pF reservoir for code changes} 2145 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2460 2280 0 0 {name=Mco L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2480 2250 0 0 {name=l204 sig_type=std_logic lab=voff}
 C {lab_pin.sym} 2480 2310 0 0 {name=l205 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2440 2280 0 0 {name=l206 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2440 2280 0 0 {name=l206 sig_type=std_logic lab=deep}
 C {lab_pin.sym} 2480 2280 0 0 {name=l207 sig_type=std_logic lab=vss}
 T {clamp} 2505 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2820 2280 0 0 {name=Mcg L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2840 2250 0 0 {name=l208 sig_type=std_logic lab=vgate}
 C {lab_pin.sym} 2840 2310 0 0 {name=l209 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2800 2280 0 0 {name=l210 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2800 2280 0 0 {name=l210 sig_type=std_logic lab=deep}
 C {lab_pin.sym} 2840 2280 0 0 {name=l211 sig_type=std_logic lab=vss}
 T {clamp} 2865 2320 0 0 0.2 0.2 {}
 T {Slice levels} 240 2420 0 0 0.5 0.5 {}
@@ -334,7 +323,7 @@ T {precharge to vdd in the window} 1065 2580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 2540 0 0 {name=Mlc0 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 2510 0 0 {name=l223 sig_type=std_logic lab=lvl0}
 C {lab_pin.sym} 1400 2570 0 0 {name=l224 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1360 2540 0 0 {name=l225 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1360 2540 0 0 {name=l225 sig_type=std_logic lab=deep}
 C {lab_pin.sym} 1400 2540 0 0 {name=l226 sig_type=std_logic lab=vss}
 T {clamp} 1425 2580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 2540 0 0 {name=Cl0 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
@@ -362,7 +351,7 @@ T {precharge to vdd in the window} 2865 2580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2800 0 0 {name=Mlc1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 2770 0 0 {name=l240 sig_type=std_logic lab=lvl1}
 C {lab_pin.sym} 320 2830 0 0 {name=l241 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 2800 0 0 {name=l242 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 280 2800 0 0 {name=l242 sig_type=std_logic lab=deep}
 C {lab_pin.sym} 320 2800 0 0 {name=l243 sig_type=std_logic lab=vss}
 T {clamp} 345 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 2800 0 0 {name=Cl1 model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
@@ -390,7 +379,7 @@ T {precharge to vdd in the window} 1785 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2800 0 0 {name=Mlc2 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 2770 0 0 {name=l257 sig_type=std_logic lab=lvl2}
 C {lab_pin.sym} 2120 2830 0 0 {name=l258 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2080 2800 0 0 {name=l259 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2080 2800 0 0 {name=l259 sig_type=std_logic lab=deep}
 C {lab_pin.sym} 2120 2800 0 0 {name=l260 sig_type=std_logic lab=vss}
 T {clamp} 2145 2840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 2800 0 0 {name=Cl2 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
@@ -418,7 +407,7 @@ T {precharge to vdd in the window} 705 3100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 3060 0 0 {name=Mlc3 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 3030 0 0 {name=l274 sig_type=std_logic lab=lvl3}
 C {lab_pin.sym} 1040 3090 0 0 {name=l275 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 3060 0 0 {name=l276 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1000 3060 0 0 {name=l276 sig_type=std_logic lab=deep}
 C {lab_pin.sym} 1040 3060 0 0 {name=l277 sig_type=std_logic lab=vss}
 T {clamp} 1065 3100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 3060 0 0 {name=Cl3 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
@@ -447,3 +436,93 @@ C {sky130_fd_pr/res_high_po.sym} 660 2020 0 0 {name=Rm2 W=1.41 L=84 model=res_hi
 C {lab_pin.sym} 660 1990 0 0 {name=l604 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 660 2050 0 0 {name=l605 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 640 2020 0 0 {name=l606 sig_type=std_logic lab=vss}
+T {Tail window and deep power-down} 240 3460 0 0 0.5 0.5 {}
+C {sky130_fd_pr/res_high_po.sym} 300 3580 0 0 {name=Rtw W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 3550 0 0 {name=l1001 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} 300 3610 0 0 {name=l1002 sig_type=std_logic lab=twin_rc}
+C {lab_pin.sym} 280 3580 0 0 {name=l1003 sig_type=std_logic lab=vss}
+T {same RC as the level window} 345 3620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 3580 0 0 {name=Ctw model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {lab_pin.sym} 660 3550 0 0 {name=l1004 sig_type=std_logic lab=twin_rc}
+C {lab_pin.sym} 660 3610 0 0 {name=l1005 sig_type=std_logic lab=vss}
+T {0.24 pF} 705 3620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 3580 0 0 {name=Mtwc L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 3550 0 0 {name=l1006 sig_type=std_logic lab=twin_rc}
+C {lab_pin.sym} 1040 3610 0 0 {name=l1007 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 3580 0 0 {name=l1008 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1040 3580 0 0 {name=l1009 sig_type=std_logic lab=vss}
+T {empties twin_rc within 1 ns, so every release fires the tail window} 1065 3620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 3580 0 0 {name=Mtrin L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 3550 0 0 {name=l1010 sig_type=std_logic lab=twin_rc_n}
+C {lab_pin.sym} 1400 3610 0 0 {name=l1011 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1360 3580 0 0 {name=l1012 sig_type=std_logic lab=twin_rc}
+C {lab_pin.sym} 1400 3580 0 0 {name=l1013 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 3580 0 0 {name=Mtrip L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1760 3550 0 0 {name=l1014 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1760 3610 0 0 {name=l1015 sig_type=std_logic lab=twin_rc_n}
+C {lab_pin.sym} 1720 3580 0 0 {name=l1016 sig_type=std_logic lab=twin_rc}
+C {lab_pin.sym} 1760 3580 0 0 {name=l1017 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 3580 0 0 {name=Mtwna L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 3550 0 0 {name=l1018 sig_type=std_logic lab=twin_n}
+C {lab_pin.sym} 2120 3610 0 0 {name=l1019 sig_type=std_logic lab=mtwin_stack}
+C {lab_pin.sym} 2080 3580 0 0 {name=l1020 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} 2120 3580 0 0 {name=l1021 sig_type=std_logic lab=vss}
+T {tail window, active low} 2145 3620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2460 3580 0 0 {name=Mtwnb L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 3550 0 0 {name=l1022 sig_type=std_logic lab=mtwin_stack}
+C {lab_pin.sym} 2480 3610 0 0 {name=l1023 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2440 3580 0 0 {name=l1024 sig_type=std_logic lab=twin_rc_n}
+C {lab_pin.sym} 2480 3580 0 0 {name=l1025 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2820 3580 0 0 {name=Mtwpa L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2840 3550 0 0 {name=l1026 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2840 3610 0 0 {name=l1027 sig_type=std_logic lab=twin_n}
+C {lab_pin.sym} 2800 3580 0 0 {name=l1028 sig_type=std_logic lab=pd_n}
+C {lab_pin.sym} 2840 3580 0 0 {name=l1029 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3840 0 0 {name=Mtwpb L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 3810 0 0 {name=l1030 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 3870 0 0 {name=l1031 sig_type=std_logic lab=twin_n}
+C {lab_pin.sym} 280 3840 0 0 {name=l1032 sig_type=std_logic lab=twin_rc_n}
+C {lab_pin.sym} 320 3840 0 0 {name=l1033 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 660 3840 0 0 {name=Mtnin L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 3810 0 0 {name=l1034 sig_type=std_logic lab=twin}
+C {lab_pin.sym} 680 3870 0 0 {name=l1035 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 3840 0 0 {name=l1036 sig_type=std_logic lab=twin_n}
+C {lab_pin.sym} 680 3840 0 0 {name=l1037 sig_type=std_logic lab=vss}
+T {drives the tail window switches} 705 3880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 3840 0 0 {name=Mtnip L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 3810 0 0 {name=l1038 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 3870 0 0 {name=l1039 sig_type=std_logic lab=twin}
+C {lab_pin.sym} 1000 3840 0 0 {name=l1040 sig_type=std_logic lab=twin_n}
+C {lab_pin.sym} 1040 3840 0 0 {name=l1041 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 3840 0 0 {name=Mdna L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 3810 0 0 {name=l1042 sig_type=std_logic lab=deep_n}
+C {lab_pin.sym} 1400 3870 0 0 {name=l1043 sig_type=std_logic lab=mdeep_stack}
+C {lab_pin.sym} 1360 3840 0 0 {name=l1044 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1400 3840 0 0 {name=l1045 sig_type=std_logic lab=vss}
+T {deep once win_rc has run down, the only case that fires the level window} 1425 3880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 3840 0 0 {name=Mdnb L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1760 3810 0 0 {name=l1046 sig_type=std_logic lab=mdeep_stack}
+C {lab_pin.sym} 1760 3870 0 0 {name=l1047 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 3840 0 0 {name=l1048 sig_type=std_logic lab=win_rc_n}
+C {lab_pin.sym} 1760 3840 0 0 {name=l1049 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 3840 0 0 {name=Mdpa L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 3810 0 0 {name=l1050 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 3870 0 0 {name=l1051 sig_type=std_logic lab=deep_n}
+C {lab_pin.sym} 2080 3840 0 0 {name=l1052 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2120 3840 0 0 {name=l1053 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 3840 0 0 {name=Mdpb L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 3810 0 0 {name=l1054 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2480 3870 0 0 {name=l1055 sig_type=std_logic lab=deep_n}
+C {lab_pin.sym} 2440 3840 0 0 {name=l1056 sig_type=std_logic lab=win_rc_n}
+C {lab_pin.sym} 2480 3840 0 0 {name=l1057 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 3840 0 0 {name=Mdin L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2840 3810 0 0 {name=l1058 sig_type=std_logic lab=deep}
+C {lab_pin.sym} 2840 3870 0 0 {name=l1059 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2800 3840 0 0 {name=l1060 sig_type=std_logic lab=deep_n}
+C {lab_pin.sym} 2840 3840 0 0 {name=l1061 sig_type=std_logic lab=vss}
+T {string header and level clamps} 2865 3880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 4100 0 0 {name=Mdip L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 4070 0 0 {name=l1062 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 4130 0 0 {name=l1063 sig_type=std_logic lab=deep}
+C {lab_pin.sym} 280 4100 0 0 {name=l1064 sig_type=std_logic lab=deep_n}
+C {lab_pin.sym} 320 4100 0 0 {name=l1065 sig_type=std_logic lab=vdd}

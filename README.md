@@ -63,7 +63,7 @@ model are hand-written SPICE in `spice/`.
 | vco_capbank  | 15 array units a side, in groups of 1, 2, 4 and 8                        |
 | vco_capunit  | cap_mim_m3_1 to a grounded-source nfet_01v8 switch, drain biased by poly |
 | vco_drive    | switch gates, off lines and bank enables from code and pd                |
-| vco_bias     | ibias diode and 1:80 tail mirror, precharge, mid-rail, equal-step levels, voff |
+| vco_bias     | ibias diode and 1:80 tail mirror, tail and level precharge, mid-rail, equal-step levels, voff |
 | vco_buffer   | AC-coupled differential input, CMOS stages on a rail 0.2 V below vdd, clk low in pd |
 | vco_coil     | 2 nH with 3.14 Ohm at 27 C and tc1 3.9e-3, a model, not drawn            |
 | vco_div2     | TSPC divide-by-2, the testbench load of clk (not part of the macro)      |

@@ -242,17 +242,20 @@ in section 5 (codes 0000 and 1111, code held). The plot below shows the wake
 at typical at code 0000, from the same run. The active current (typical, 1.8
 V, 27 C) and the power-down current (ff, 1.98 V, 85 C) are also in section 5.
 
+.. image:: vco_wake.png
+   :width: 80%
+
 The wake-up holds after a power-down of any length. pd stops the tail, the
 array drive and the buffer at once, and the tail gate's precharge runs after
 every release. The level string and the slice levels power down only once pd
 has been high for the deep delay (9.3 ns at ff_hot, 12.3 ns at tt and 18.9
 ns at ss_cold, whole-VCO runs on the extracted core, design notes, section
 6.3), and their precharge runs only after such a power-down, so a shorter
-one leaves the levels in place. The supply current therefore reaches
-its power-down value only after the deep delay and the levels' discharge.
-
-.. image:: vco_wake.png
-   :width: 80%
+one leaves the levels in place. During such a short power-down ibias
+keeps the level sources running through the precharge diode. The supply
+current therefore reaches its power-down value only after the deep delay and
+the levels' discharge. pd must be held high while the supply ramps up, so
+that the first release precharges the levels.
 
 9 Band search
 =============

@@ -396,7 +396,7 @@ for about 12 ns at tt. After a shorter pulse the levels, with up to 3.9 pF
 of bypass each, climbed back on their 10 uA sources, and the varactor steps
 followed them for several hundred nanoseconds.
 
-Two changes were made to the bias cell. The figures below come from whole-VCO
+Three changes were made to the bias cell. The figures below come from whole-VCO
 runs assembled outside the sign-off from the same netlists and model
 includes (extracted core, seed 1, 14 ps step), with pd rising 60 ns after a
 start from the operating point and the final value read 300 ns after the
@@ -420,6 +420,36 @@ release.
    frequency settled within 17.5 to 47.0 ns. Pulses that end just after the
    deep power-down begins were no slower than longer ones (at ss_cold 34.0,
    39.3, 41.4 and 44.3 ns after 19, 20, 21 and 23 ns).
+3. A review of the change (design review, section 8) found that a train of
+   pd pulses shorter than the deep delay kept the level sources off, since
+   ibias was opened in every pulse and sent to the tail precharge in every
+   window. At fs, 1.98 V, 85 C with high MIM, 290 pulses of 3 ns, 4 ns
+   apart, left the levels about 0.3 V low, and the frequency settled after
+   101.8 ns. In a power-down shorter than the deep delay ibias is now
+   steered to the precharge diode, whose mirror also feeds the level
+   sources, and the NMOS that empties the tail window's RC is four times
+   wider, because a pd pulse of 0.66 ns had fired no tail window. The same
+   train then read 10.3 ns to the amplitude and 33.9 ns to the frequency, with
+   the levels at most 41 mV low at the release, and 100 such pulses at tt, code 0000, read 9.1
+   ns to the amplitude and 30.8 ns to the frequency (final value read 500 ns
+   after the release in both).
+
+The bias cell alone was run at the nine corners of section 9.1 with its
+block bench (``bias_wake``, long power-down) and with a copy of it that
+releases pd after pulses of 0.5 to 30 ns, or after trains of pulses, from
+a settled state. After a long power-down each level settled within 4 ns of
+its time before the change, or sooner, and the tail gate reached 5% within
+5.0 to 11.2 ns (6.0 to 14.2 ns before). After pulses of 0.5 ns up to the deep delay, and after trains of 290
+pulses of 3 ns (4 ns apart) and 100 of 5 ns (10 ns apart), every level stayed
+within 10 mV of its final value from 40 ns after the release, and the tail
+gate reached 5% within 3.9 to 10.8 ns. After longer pulses the level
+error 100 ns after the release grew with the pulse length up to that of a
+long power-down (51 mV at fs_high_hot after 30 ns), so no pulse length was
+worse than a long power-down.
+
+The long-power-down wake bench on the whole VCO read 14.0 and 55.8 ns at
+ss_cold with the new cell (``signoff sim``, extracted core), against 16.5 and
+52.8 ns in the last clean-clone run.
 
 The pulse bench runs at a 14 ps step. Against 7 ps, two of the runs above read
 46.5 and 44.6 ns (tt, code 0000, 20 ns) and 22.3 and 22.5 ns (ss_cold, code

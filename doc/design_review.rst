@@ -492,3 +492,53 @@ below, with what was done about each.
      - a search that ends in fail drops the kept code
      - row logic_bench, case "keep after a failed refresh", which fails on
        the RTL before the change
+
+8 Review of the changed power-down
+==================================
+
+A pd pulse shorter than the precharge RC left the slice levels drained, and
+the bias cell was changed as the design notes describe (section 6.3). A
+fresh reviewer was given the specification, the plan and that change, read
+the bias cell, and ran ten whole-VCO runs (extracted core) and about 45 runs
+of the bias cell with a damped tank, at the locked corners and four
+crossings. The fault itself and the reviewer's findings are listed below.
+
+.. list-table:: Faults of the changed power-down
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - W1
+     - a 10 ns pd pulse at tt, code 0000, drained the levels and fired no
+       precharge, so the frequency settled after 390 ns
+     - high
+     - levels and their precharge on a deep power-down, tail precharge
+       after every release
+     - wake_pulses rows
+   * - P1
+     - a train of 290 pd pulses of 3 ns, 4 ns apart, at fs, 1.98 V, 85 C,
+       high MIM, code 0000, VTUNE vdd/2: ibias stays opened or steered to
+       the tail window, so the level sources are off and the levels drift
+       about 0.3 V low; the frequency settled after 101.8 ns (113.7 ns
+       after 420 pulses)
+     - medium
+     - in a power-down shorter than the deep delay ibias is steered to the
+       precharge diode, which now also feeds the level sources
+     - recorded runs (design notes, section 6.3); not a CI row
+   * - P2
+     - a pd pulse of 0.66 ns at tt fired no tail window and one of 0.91 ns
+       a 2.6 ns window; the amplitude took 31.1 ns, the frequency 43.8 ns
+     - low
+     - the NMOS that empties the tail window's RC is four times wider
+     - recorded runs (design notes, section 6.3)
+   * - P3
+     - a power-on with a 1 us supply ramp and pd low fires no precharge,
+       and lvl3 was still 544 mV low 400 ns after the ramp; this was so
+       before the change
+     - low
+     - not changed; the datasheet asks for pd high while the supply ramps
+     - none

@@ -164,7 +164,7 @@ C {lab_pin.sym} 1040 1240 0 0 {name=l106 sig_type=std_logic lab=vss}
 T {same as Md, off the filter} 1065 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 1240 0 0 {name=Mcw L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 1210 0 0 {name=l107 sig_type=std_logic lab=nwin}
-C {lab_pin.sym} 1400 1270 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 1270 0 0 {name=l108 sig_type=std_logic lab=mcw_stack}
 C {lab_pin.sym} 1360 1240 0 0 {name=l109 sig_type=std_logic lab=twin_n}
 C {lab_pin.sym} 1400 1240 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {holds nwin outside the window} 1425 1280 0 0 0.2 0.2 {}
@@ -446,12 +446,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 660 3580 0 0 {name=Ctw model=cap_mim_m3_1 W=11
 C {lab_pin.sym} 660 3550 0 0 {name=l1004 sig_type=std_logic lab=twin_rc}
 C {lab_pin.sym} 660 3610 0 0 {name=l1005 sig_type=std_logic lab=vss}
 T {0.24 pF} 705 3620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 3580 0 0 {name=Mtwc L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 3580 0 0 {name=Mtwc L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 3550 0 0 {name=l1006 sig_type=std_logic lab=twin_rc}
 C {lab_pin.sym} 1040 3610 0 0 {name=l1007 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 3580 0 0 {name=l1008 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1040 3580 0 0 {name=l1009 sig_type=std_logic lab=vss}
-T {empties twin_rc within 1 ns, so every release fires the tail window} 1065 3620 0 0 0.2 0.2 {}
+T {empties twin_rc in any pd pulse, so every release fires the tail window} 1065 3620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 3580 0 0 {name=Mtrin L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1400 3550 0 0 {name=l1010 sig_type=std_logic lab=twin_rc_n}
 C {lab_pin.sym} 1400 3610 0 0 {name=l1011 sig_type=std_logic lab=vss}
@@ -526,3 +526,57 @@ C {lab_pin.sym} 320 4070 0 0 {name=l1062 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 4130 0 0 {name=l1063 sig_type=std_logic lab=deep}
 C {lab_pin.sym} 280 4100 0 0 {name=l1064 sig_type=std_logic lab=deep_n}
 C {lab_pin.sym} 320 4100 0 0 {name=l1065 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 660 4100 0 0 {name=Msna L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 4070 0 0 {name=l1101 sig_type=std_logic lab=short_n}
+C {lab_pin.sym} 680 4130 0 0 {name=l1102 sig_type=std_logic lab=mshort_stack}
+C {lab_pin.sym} 640 4100 0 0 {name=l1103 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 680 4100 0 0 {name=l1104 sig_type=std_logic lab=vss}
+T {short_n, low in a short power-down before deep} 705 4140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 4100 0 0 {name=Msnb L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 4070 0 0 {name=l1105 sig_type=std_logic lab=mshort_stack}
+C {lab_pin.sym} 1040 4130 0 0 {name=l1106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 4100 0 0 {name=l1107 sig_type=std_logic lab=deep_n}
+C {lab_pin.sym} 1040 4100 0 0 {name=l1108 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1380 4100 0 0 {name=Mspa L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 4070 0 0 {name=l1109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1400 4130 0 0 {name=l1110 sig_type=std_logic lab=short_n}
+C {lab_pin.sym} 1360 4100 0 0 {name=l1111 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1400 4100 0 0 {name=l1112 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 4100 0 0 {name=Mspb L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1760 4070 0 0 {name=l1113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1760 4130 0 0 {name=l1114 sig_type=std_logic lab=short_n}
+C {lab_pin.sym} 1720 4100 0 0 {name=l1115 sig_type=std_logic lab=deep_n}
+C {lab_pin.sym} 1760 4100 0 0 {name=l1116 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 660 4360 0 0 {name=Mstin L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 4330 0 0 {name=l1133 sig_type=std_logic lab=short}
+C {lab_pin.sym} 680 4390 0 0 {name=l1134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 4360 0 0 {name=l1135 sig_type=std_logic lab=short_n}
+C {lab_pin.sym} 680 4360 0 0 {name=l1136 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 4360 0 0 {name=Mstip L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 4330 0 0 {name=l1137 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 4390 0 0 {name=l1138 sig_type=std_logic lab=short}
+C {lab_pin.sym} 1000 4360 0 0 {name=l1139 sig_type=std_logic lab=short_n}
+C {lab_pin.sym} 1040 4360 0 0 {name=l1140 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 4360 0 0 {name=Mlrw L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 4330 0 0 {name=l1141 sig_type=std_logic lab=plev}
+C {lab_pin.sym} 1400 4390 0 0 {name=l1142 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1360 4360 0 0 {name=l1143 sig_type=std_logic lab=nwin}
+C {lab_pin.sym} 1400 4360 0 0 {name=l1144 sig_type=std_logic lab=vss}
+T {level sources fed from nwin while ibias is steered there} 1425 4400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 4100 0 0 {name=Msw2n L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 4070 0 0 {name=l1201 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2120 4130 0 0 {name=l1202 sig_type=std_logic lab=nwin}
+C {lab_pin.sym} 2080 4100 0 0 {name=l1203 sig_type=std_logic lab=short}
+C {lab_pin.sym} 2120 4100 0 0 {name=l1204 sig_type=std_logic lab=vss}
+T {ibias to nwin in a short power-down} 2145 4140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 4100 0 0 {name=Msw2p L=0.25 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 4070 0 0 {name=l1205 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2480 4130 0 0 {name=l1206 sig_type=std_logic lab=nwin}
+C {lab_pin.sym} 2440 4100 0 0 {name=l1207 sig_type=std_logic lab=short_n}
+C {lab_pin.sym} 2480 4100 0 0 {name=l1208 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 4100 0 0 {name=Mcw2 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2840 4070 0 0 {name=l1209 sig_type=std_logic lab=mcw_stack}
+C {lab_pin.sym} 2840 4130 0 0 {name=l1210 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2800 4100 0 0 {name=l1211 sig_type=std_logic lab=short_n}
+C {lab_pin.sym} 2840 4100 0 0 {name=l1212 sig_type=std_logic lab=vss}
+T {frees nwin in a short power-down} 2865 4140 0 0 0.2 0.2 {}

@@ -429,10 +429,10 @@ release.
    steered to the precharge diode, whose mirror also feeds the level
    sources, and the NMOS that empties the tail window's RC is four times
    wider, because a pd pulse of 0.66 ns had fired no tail window. The same
-   train then read 10.3 ns to the amplitude and 33.9 ns to the frequency, with
-   the levels at most 41 mV low at the release, and 100 such pulses at tt, code 0000, read 9.1
-   ns to the amplitude and 30.8 ns to the frequency (final value read 500 ns
-   after the release in both).
+   train then read 10.3 ns to the amplitude and 33.9 ns to the frequency,
+   with the levels at most 41 mV low at the release, and 100 such pulses at
+   tt, code 0000, read 9.1 and 30.8 ns (final value read 500 ns after the
+   release in both).
 
 The bias cell alone was run at the nine corners of section 9.1 with its
 block bench (``bias_wake``, long power-down) and with a copy of it that

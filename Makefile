@@ -77,7 +77,7 @@ signoff: netlists layout extracted
 	@mkdir -p $(LOGS)
 	@signoff run -j 1 signoff/vco_core.toml > $(LOGS)/vco_core.log 2>&1 & core=$$!; \
 	signoff run -j 2 signoff/crossings.toml > $(LOGS)/crossings.log 2>&1 & crossings=$$!; \
-	signoff run -j 4 signoff/wake_pulses.toml > $(LOGS)/wake_pulses.log 2>&1 & pulses=$$!; \
+	signoff run -j 5 signoff/wake_pulses.toml > $(LOGS)/wake_pulses.log 2>&1 & pulses=$$!; \
 	signoff run -j 6 signoff/vco.toml > $(LOGS)/vco.log 2>&1; vco=$$?; \
 	wait $$core; core=$$?; wait $$crossings; crossings=$$?; wait $$pulses; pulses=$$?; \
 	cat $(LOGS)/vco_core.log $(LOGS)/crossings.log $(LOGS)/wake_pulses.log $(LOGS)/vco.log; \

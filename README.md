@@ -94,7 +94,7 @@ is signed off; SIGNOFF OPEN means that everything that failed stands in
 Two commands do all the set-up and work:
 
     make            # netlists of every cell from the xschem schematics
-    make test       # measurement tests, then the three sign-off runs
+    make test       # measurement tests, then the four sign-off runs
 
 `make test` builds the netlists, draws the core (`make layout`), extracts it
 and merges its parallel fingers (`make extracted`), and then runs `signoff
@@ -104,7 +104,8 @@ whole at the end.
 | Configuration | Kind | Contents |
 |---|---|---|
 | `signoff/vco.toml` | models | every specification row at tt, ss_cold and ff_hot on the extracted core, the model, logic and flow benches, and the project's tuning_slope row |
-| `signoff/crossings.toml` | models | band ends and device voltages on the extracted core at five process crossings of MOS, MIM, supply and temperature |
+| `signoff/crossings.toml` | models | band ends and device voltages on the extracted core at six process crossings of MOS, MIM, supply and temperature |
+| `signoff/wake_pulses.toml` | models | the wake rows after pd pulses of 4, 10, 20 and 30 ns at codes 0000 and 1111, at the locked corners on the extracted core |
 | `signoff/vco_core.toml` | analog | the drawn core: DRC, LVS, its extraction, the array's mid-code step ratio and the planted layout fault |
 
 `.ci/run` installs the system packages, checks for the image's tools, and

@@ -349,7 +349,7 @@ instead of 500 ns. No row compares the two.
 =========
 
 The core (pair, tail, varactor banks, switched array and padding) is drawn
-by layout/vco_core.tcl in Magic and is 221 by 339 um. The pair and tail sit
+by layout/vco_core.tcl in Magic and is 218 by 344 um. The pair and tail sit
 at the coil terminals at the top edge, with the NMOS and PMOS pairs
 interdigitated with dummies and mirrored about the tank's axis. The varactor
 banks and padding are below them, and the switched array is placed
@@ -372,8 +372,6 @@ and the design notes hold the attempts.
 - Tuning slope at 1.62 V and -40 C: the curve is flat, then falls slightly,
   above about 1.1 V, because no level can exceed vdd (design notes, section
   7.9).
-- Band 1111 at fast NMOS, slow PMOS, low MIM, 1.62 V, -40 C starts at 2.318
-  GHz (design notes, section 8.5).
 - Gate oxide of the varactor slices: their gate-to-well voltage exceeds 1.98 V
   at 1.98 V supply at both ends of the temperature range (2.34 V at ss and
   -40 C, 2.164 V at sf and 85 C), and it also exceeds 1.98 V at typical

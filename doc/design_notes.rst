@@ -753,8 +753,8 @@ Then unit +8%, A +4%, padding  2.277      2.6996     15.8       111.5      117.9
 2.6 um
 =============================  =========  =========  =========  =========  =========
 
-The second row is the design as it stands: the array unit is 9.35 um with an
-88.1 um switch, bank A has 51.3 um slices and a 28.85 um coupling MIM, bank B
+The second row was kept until section 8.6: the array unit was 9.35 um with an
+88.1 um switch, bank A had 51.3 um slices and a 28.85 um coupling MIM, bank B
 12.8 um slices and a 14.57 um MIM, and bank C 6.84 um slices and a 10.6 um
 MIM. A larger step lowers band 1111, and a wider bank A keeps the overlap of
 the bands that only it tunes, while the smaller banks B and C hold KV where
@@ -770,6 +770,69 @@ capacitance about half of the tank's at band 0000 (section 8.4) the array and
 varactor cannot widen the range further without raising KV at 1.62 V and -40
 C past its limit. The crossing row coverage_low therefore stays open at
 2.318 GHz.
+
+8.6 Band 1111 at slow MOS with low MIM
+---------------------------------------
+
+The crossings of section 8.5 pair low MIM only with the skewed libraries. At
+slow MOS with low MIM and resistors, 1.62 V and -40 C (crossing
+ss_low_cold), where the array and padding lose capacitance and the slow PMOS
+slices give their least, band 1111 started at 2.3157 GHz at VTUNE 0.2 V,
+against the specification's 2.30 GHz. The unskewed corners then held band
+0000 with at least 47 MHz to spare (2.747 GHz at ff, 1.98 V, 85 C with high
+MIM), and fs_high_hot, which no row of the specification names, with 7 MHz.
+
+With low MIM the 15 closed units a side give about 1.18 pF, and band 1111
+needed about 42 fF more to reach 2.295 GHz. A 4.1% larger unit adds 49 fF
+there and about 13.5 fF of off-state capacitance at band 0000. The overlap
+and band-search effects were estimated first by scaling the step and fixed
+capacitance of the model's ss_cold parameter file and running the search on
+it. Two changes were run, each on the extracted core with the band-ends
+bench at the crossings and the bands and model benches at ss_cold, through
+``signoff sim`` on scratch copies of the configurations with a fourth
+crossing at ff, 1.98 V, 85 C with high MIM (ff_high_hot).
+
+1. The unit MIM from 9.35 to 9.54 um, the switch from 88.1 to 91.7 um and
+   the drain resistor from 43.5 to 41.8 um (same drain time constant), and
+   bank A 2% wider (slices 52.3 um, coupling MIM 29.14 um).
+2. The first change with the unit a further 1.5% larger (MIM 9.61 um,
+   switch 93.0 um, resistor 41.2 um) and the padding from 3 to 2.6 um, the
+   least that the layout script draws.
+
+The figures are given in the table below. Those of the design before come
+from the last clean-clone run, except at ss_low_cold and ff_high_hot, which
+were read with the band-ends bench outside the project's configurations.
+
+==============================  ========  ========  ========
+Figure                          Before    First     Second
+==============================  ========  ========  ========
+f_low, ss_low_cold (GHz)        2.3157    2.2932    2.2891
+f_low, sf_low_cold (GHz)        2.318     2.2946    2.2905
+f_high, ff_high_hot (GHz)       2.747     2.7365    2.7416
+f_high, fs_high_hot (GHz)       2.707     2.6959    2.7004
+f_high, ss_cold (GHz)           2.855     2.842     2.8475
+Overlap, ss_cold (MHz)          17.9      16.77     16.09
+KV, ss_cold (MHz/V)             109       109.06    110.04
+KV, sf_low_cold (MHz/V)         114.8     115.39    115.89
+band_search misses, ss_cold     1         1         0
+Least slope, ss_cold (MHz/V)    -6.7      -6.81     -6.81
+Least slope, sf_low_cold        -3.8      -4.09     -4.00
+Amplitude, fs_high_hot (V)      0.674     0.660     0.657
+Midstep, fs_high_hot (MHz)      20.75     19.69     19.07
+Device voltage, ss_high_cold    2.338     2.3357    2.3358
+==============================  ========  ========  ========
+
+The second change is kept. Both met the bottom band at both low-MIM
+crossings, but the first lowered band 0000 below 2.70 GHz at fs_high_hot.
+The least slope at sf_low_cold is 5% worse and the other open figures are
+within 2% of the design before. Every margin is thin: band 1111 lies 7 to 11
+MHz below 2.30 GHz at the low-MIM crossings, the overlap at ss_cold is 1.1
+MHz above its limit and band 0000 at fs_high_hot 0.4 MHz above it. The
+search at ss_cold found every target on this design, but inside 0.5 to 1.3 V
+the top bands there still leave gaps of 5 to 7 MHz, and on the scaled
+parameter file a change of a few fF or 0.5% of the step moved the count
+between 0 and 4 misses, so that result rests on where the gaps fall on the 10
+MHz grid of targets.
 
 9 Block benches at the crossings
 ================================

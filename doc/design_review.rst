@@ -542,3 +542,26 @@ crossings. The fault itself and the reviewer's findings are listed below.
      - low
      - not changed; the datasheet asks for pd high while the supply ramps
      - none
+
+9 Band plan at slow MOS with low MIM
+====================================
+
+The crossings that pair low MIM with a MOS corner were extended to slow MOS,
+where the band plan missed. The fault and its fix are listed below.
+
+.. list-table:: Fault of the band plan at the crossings
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - X1
+     - at ss, low MIM and resistors, 1.62 V, -40 C band 1111 started at
+       2.3157 GHz, above 2.30 GHz
+     - high
+     - array unit 2.8% wider, bank A 2% wider, padding 2.6 um (design
+       notes, section 8.6)
+     - crossings row coverage_low at ss_low_cold

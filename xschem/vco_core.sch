@@ -61,10 +61,10 @@ C {lab_pin.sym} 100 840 0 0 {name=l27 lab=off0}
 C {lab_pin.sym} 100 860 0 0 {name=l28 lab=off1}
 C {lab_pin.sym} 100 880 0 0 {name=l29 lab=off2}
 C {lab_pin.sym} 100 900 0 0 {name=l30 lab=off3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CPAD1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CPAD1 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l31 lab=tankp}
 C {lab_pin.sym} 600 30 0 0 {name=l32 lab=tankn}
-T {Padding sets band 0000 on the extracted core; two caps in opposite directions for symmetry} 660 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CPAD2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+T {Padding at the least that the layout script draws, for band 0000 at fs, high MIM, 1.98 V, 85 C; two caps in opposite directions for symmetry} 660 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CPAD2 model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l33 lab=tankn}
 C {lab_pin.sym} 800 30 0 0 {name=l34 lab=tankp}

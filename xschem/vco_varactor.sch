@@ -19,7 +19,7 @@ C {ipin.sym} -400 100 0 0 {name=p_enb lab=enb}
 C {ipin.sym} -400 120 0 0 {name=p_enb_n lab=enb_n}
 C {ipin.sym} -400 140 0 0 {name=p_enc lab=enc}
 C {ipin.sym} -400 160 0 0 {name=p_enc_n lab=enc_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CAP model=cap_mim_m3_1 W=28.85 L=28.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CAP model=cap_mim_m3_1 W=29.14 L=29.14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=tankp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gate_ap}
 T {Bank A tunes every band; its span sets the overlap of bands 0000 to 0011 at ss_cold} 60 -20 0 0 0.25 0.25 {}
@@ -27,49 +27,49 @@ C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RAP W=0.35 L=1.8 model=res_high
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=vtune}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=gate_ap}
 C {lab_pin.sym} 180 0 0 0 {name=l5 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MAP0 L=0.35 W=51.3 nf=8 ad=7.439 as=9.298 pd=53.62 ps=67.03 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MAP0 L=0.35 W=52.3 nf=8 ad=7.584 as=9.479 pd=54.62 ps=68.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 230 0 0 {name=l6 lab=lvl0}
 C {lab_pin.sym} 380 200 0 0 {name=l7 lab=gate_ap}
 C {lab_pin.sym} 420 170 0 0 {name=l8 lab=lvl0}
 C {lab_pin.sym} 420 200 0 0 {name=l9 lab=lvl3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 200 0 0 {name=MAP1 L=0.35 W=51.3 nf=8 ad=7.439 as=9.298 pd=53.62 ps=67.03 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 200 0 0 {name=MAP1 L=0.35 W=52.3 nf=8 ad=7.584 as=9.479 pd=54.62 ps=68.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 570 230 0 0 {name=l10 lab=lvl1}
 C {lab_pin.sym} 530 200 0 0 {name=l11 lab=gate_ap}
 C {lab_pin.sym} 570 170 0 0 {name=l12 lab=lvl1}
 C {lab_pin.sym} 570 200 0 0 {name=l13 lab=lvl3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=MAP2 L=0.35 W=51.3 nf=8 ad=7.439 as=9.298 pd=53.62 ps=67.03 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 200 0 0 {name=MAP2 L=0.35 W=52.3 nf=8 ad=7.584 as=9.479 pd=54.62 ps=68.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 230 0 0 {name=l14 lab=lvl2}
 C {lab_pin.sym} 680 200 0 0 {name=l15 lab=gate_ap}
 C {lab_pin.sym} 720 170 0 0 {name=l16 lab=lvl2}
 C {lab_pin.sym} 720 200 0 0 {name=l17 lab=lvl3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 200 0 0 {name=MAP3 L=0.35 W=51.3 nf=8 ad=7.439 as=9.298 pd=53.62 ps=67.03 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 200 0 0 {name=MAP3 L=0.35 W=52.3 nf=8 ad=7.584 as=9.479 pd=54.62 ps=68.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 870 230 0 0 {name=l18 lab=lvl3}
 C {lab_pin.sym} 830 200 0 0 {name=l19 lab=gate_ap}
 C {lab_pin.sym} 870 170 0 0 {name=l20 lab=lvl3}
 C {lab_pin.sym} 870 200 0 0 {name=l21 lab=lvl3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CAN model=cap_mim_m3_1 W=28.85 L=28.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CAN model=cap_mim_m3_1 W=29.14 L=29.14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l22 lab=tankn}
 C {lab_pin.sym} 0 530 0 0 {name=l23 lab=gate_an}
 C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=RAN W=0.35 L=1.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 470 0 0 {name=l24 lab=vtune}
 C {lab_pin.sym} 200 530 0 0 {name=l25 lab=gate_an}
 C {lab_pin.sym} 180 500 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 700 0 0 {name=MAN0 L=0.35 W=51.3 nf=8 ad=7.439 as=9.298 pd=53.62 ps=67.03 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 700 0 0 {name=MAN0 L=0.35 W=52.3 nf=8 ad=7.584 as=9.479 pd=54.62 ps=68.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 730 0 0 {name=l27 lab=lvl0}
 C {lab_pin.sym} 380 700 0 0 {name=l28 lab=gate_an}
 C {lab_pin.sym} 420 670 0 0 {name=l29 lab=lvl0}
 C {lab_pin.sym} 420 700 0 0 {name=l30 lab=lvl3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 700 0 0 {name=MAN1 L=0.35 W=51.3 nf=8 ad=7.439 as=9.298 pd=53.62 ps=67.03 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 700 0 0 {name=MAN1 L=0.35 W=52.3 nf=8 ad=7.584 as=9.479 pd=54.62 ps=68.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 570 730 0 0 {name=l31 lab=lvl1}
 C {lab_pin.sym} 530 700 0 0 {name=l32 lab=gate_an}
 C {lab_pin.sym} 570 670 0 0 {name=l33 lab=lvl1}
 C {lab_pin.sym} 570 700 0 0 {name=l34 lab=lvl3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 700 0 0 {name=MAN2 L=0.35 W=51.3 nf=8 ad=7.439 as=9.298 pd=53.62 ps=67.03 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 700 0 0 {name=MAN2 L=0.35 W=52.3 nf=8 ad=7.584 as=9.479 pd=54.62 ps=68.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 730 0 0 {name=l35 lab=lvl2}
 C {lab_pin.sym} 680 700 0 0 {name=l36 lab=gate_an}
 C {lab_pin.sym} 720 670 0 0 {name=l37 lab=lvl2}
 C {lab_pin.sym} 720 700 0 0 {name=l38 lab=lvl3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 700 0 0 {name=MAN3 L=0.35 W=51.3 nf=8 ad=7.439 as=9.298 pd=53.62 ps=67.03 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 700 0 0 {name=MAN3 L=0.35 W=52.3 nf=8 ad=7.584 as=9.479 pd=54.62 ps=68.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 870 730 0 0 {name=l39 lab=lvl3}
 C {lab_pin.sym} 830 700 0 0 {name=l40 lab=gate_an}
 C {lab_pin.sym} 870 670 0 0 {name=l41 lab=lvl3}

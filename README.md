@@ -180,7 +180,7 @@ gives its rows from the same CI run.
 | junction_forward | at most 0.3 | V | 0.1712 | 0.1773 | 0.1201 | 0.1249 | 0.157 |
 
 The drawn core (`signoff/vco_core.toml`, SIGNOFF PASS in the same run) is about
-221 by 339 um, with the pair and tail at the coil terminals, the varactor
+218 by 344 um, with the pair and tail at the coil terminals, the varactor
 banks below them and the switched array placed common-centroid at the
 bottom. Its plot, written by `doc/plot_layout.py` from the built GDS, is
 `doc/vco_core_layout.png`. The datasheet is `doc/datasheet.rst`.
@@ -207,8 +207,6 @@ sign-off run prints. The main open items are the following.
 - The band search at ss_cold misses one target of 41, which no band holds
   inside the search window.
 - The tuning slope is slightly negative at 1.62 V and -40 C.
-- The bottom band starts above 2.30 GHz at fast NMOS and slow PMOS with low
-  MIM at 1.62 V and -40 C.
 - The varactor slices' gate-to-well voltage exceeds 1.98 V at 1.98 V supply
   at both temperature ends (2.34 V at ss and -40 C, 2.164 V at sf and 85 C),
   and also exceeds it at typical (about 2.0 V, design notes, section 7.5).

@@ -74,26 +74,25 @@ half, and with the mirrored tankn half, at the middle of the array.
 
 ## 4 Results
 
-The figures below are from `make layout extracted`, `signoff run
-signoff/vco_core.toml` (SIGNOFF PASS) and the small-signal resonance bench
-on the schematics of 23 December 2026 at tt. They move with every resize.
+The figures below are from `make layout extracted` and `signoff run
+signoff/vco_core.toml` (SIGNOFF PASS) on the array unit of 9.61 um and the
+padding of 2.6 um. They move with every resize. The wiring capacitance is
+the sum of the extracted capacitors on each tank node.
 
 | Item                                              | Figure                           |
 |---------------------------------------------------|----------------------------------|
-| size                                              | 231 x 336 um                     |
+| size                                              | 218 x 344 um                     |
 | DRC (KLayout deck and Magic), LVS                 | clean, match                     |
 | devices in the extracted netlist                  | 964 (151 after merging)          |
-| wiring capacitance on tankp, tankn (all nets)     | 332 fF, 333 fF                   |
-| array step ratio 0111 to 1000 over 0000 to 0001   | 0.995                            |
-| resonance at code 0000, extracted and schematic   | 2.684 GHz, 2.948 GHz             |
-| resonance at code 1111, extracted and schematic   | 2.106 GHz, 2.200 GHz             |
+| wiring capacitance on tankp, tankn (all nets)     | 328 fF, 329 fF                   |
+| array step ratio 0111 to 1000 over 0000 to 0001   | 0.995 (tt, ss_cold, ff_hot)      |
 
 The wiring capacitance of tankp splits over the other nets as follows.
 
 | Net                        | fF   |
 |----------------------------|------|
-| vss                        | 94   |
-| tankn                      | 81   |
+| vss                        | 92   |
+| tankn                      | 78   |
 | vdd                        | 74   |
 | tail of the pair           | 20   |
 | MIM bottom plates          | 57   |

@@ -69,16 +69,23 @@ unit:
 
 # The four configurations run side by side, each into its own log, and the
 # logs are printed whole at the end so that their verdict lines stay apart.
-# Every deck bench runs one ngspice process; the model bench, which starts
-# late, runs three of its own for each corner.
+# Every deck bench runs one ngspice process and the model bench one for each
+# corner, so that at most nine run at once on the eight cores (four for vco,
+# three for the wake pulses, one each for the crossings and the core); more
+# than the cores slow every run down. A line is printed as each configuration
+# ends, with its exit code and time.
 LOGS = $(BUILD)/logs
 
 signoff: netlists layout extracted
 	@mkdir -p $(LOGS)
-	@signoff run -j 1 signoff/vco_core.toml > $(LOGS)/vco_core.log 2>&1 & core=$$!; \
-	signoff run -j 2 signoff/crossings.toml > $(LOGS)/crossings.log 2>&1 & crossings=$$!; \
-	signoff run -j 5 signoff/wake_pulses.toml > $(LOGS)/wake_pulses.log 2>&1 & pulses=$$!; \
-	signoff run -j 6 signoff/vco.toml > $(LOGS)/vco.log 2>&1; vco=$$?; \
+	@start=$$(date +%s); export VCO_MODEL_JOBS=1; \
+	run() { signoff run -j $$2 signoff/$$1.toml > $(LOGS)/$$1.log 2>&1; code=$$?; \
+	        echo "$$1 ended with exit code $$code after $$(( $$(date +%s) - start )) s: $$(tail -n 1 $(LOGS)/$$1.log)"; \
+	        return $$code; }; \
+	run vco_core 1 & core=$$!; \
+	run crossings 1 & crossings=$$!; \
+	run wake_pulses 3 & pulses=$$!; \
+	run vco 4; vco=$$?; \
 	wait $$core; core=$$?; wait $$crossings; crossings=$$?; wait $$pulses; pulses=$$?; \
 	cat $(LOGS)/vco_core.log $(LOGS)/crossings.log $(LOGS)/wake_pulses.log $(LOGS)/vco.log; \
 	echo "exit codes: vco_core $$core, crossings $$crossings, wake_pulses $$pulses, vco $$vco"; \

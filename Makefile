@@ -70,10 +70,11 @@ unit:
 # The four configurations run side by side, each into its own log, and the
 # logs are printed whole at the end so that their verdict lines stay apart.
 # Every deck bench runs one ngspice process and the model bench one for each
-# corner, so that at most nine run at once on the eight cores (four for vco,
-# three for the wake pulses, one each for the crossings and the core); more
-# than the cores slow every run down. A line is printed as each configuration
-# ends, with its exit code and time.
+# corner. The jobs (five for vco, two each for the wake pulses and the
+# crossings, one for the core) follow each configuration's share of the work,
+# so that the configurations end at about the same time; more processes than
+# that only slow each run down. A line is printed as each configuration ends,
+# with its exit code and time.
 LOGS = $(BUILD)/logs
 
 signoff: netlists layout extracted
@@ -83,9 +84,9 @@ signoff: netlists layout extracted
 	        echo "$$1 ended with exit code $$code after $$(( $$(date +%s) - start )) s: $$(tail -n 1 $(LOGS)/$$1.log)"; \
 	        return $$code; }; \
 	run vco_core 1 & core=$$!; \
-	run crossings 1 & crossings=$$!; \
-	run wake_pulses 3 & pulses=$$!; \
-	run vco 4; vco=$$?; \
+	run crossings 2 & crossings=$$!; \
+	run wake_pulses 2 & pulses=$$!; \
+	run vco 5; vco=$$?; \
 	wait $$core; core=$$?; wait $$crossings; crossings=$$?; wait $$pulses; pulses=$$?; \
 	cat $(LOGS)/vco_core.log $(LOGS)/crossings.log $(LOGS)/wake_pulses.log $(LOGS)/vco.log; \
 	echo "exit codes: vco_core $$core, crossings $$crossings, wake_pulses $$pulses, vco $$vco"; \
@@ -95,9 +96,11 @@ signoff: netlists layout extracted
 crossings: netlists layout extracted
 	signoff run signoff/crossings.toml
 
-# Wake-up after short power-down pulses alone
+# Wake-up after power-down pulses of 4 to 30 ns, a longer sweep than the
+# sign-off's; its rows' figures land in $(BUILD)/signoff/wake_pulses_sweep/spec
 wake-pulses: netlists layout extracted
-	signoff run signoff/wake_pulses.toml
+	signoff sim -j 4 --out $(BUILD)/signoff/wake_pulses_sweep signoff/wake_pulses.toml wake \
+	  --at pulse_ns=4,10,20,30
 
 clean:
 	rm -rf $(BUILD)

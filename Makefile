@@ -69,17 +69,17 @@ unit:
 
 # The four configurations run side by side, each into its own log, and the
 # logs are printed whole at the end so that their verdict lines stay apart.
-# Every deck bench runs one ngspice process and the model bench one for each
-# corner. The jobs (five for vco, two each for the wake pulses and the
-# crossings, one for the core) follow each configuration's share of the work,
-# so that the configurations end at about the same time; more processes than
-# that only slow each run down. A line is printed as each configuration ends,
-# with its exit code and time.
+# Every deck bench runs one ngspice process and the model bench, which starts
+# last, three for each corner. The jobs (five for vco, two each for the wake
+# pulses and the crossings, one for the core) follow each configuration's
+# share of the work, so that the configurations end at about the same time;
+# more processes than that only slow each run down. A line is printed as
+# each configuration ends, with its exit code and time.
 LOGS = $(BUILD)/logs
 
 signoff: netlists layout extracted
 	@mkdir -p $(LOGS)
-	@start=$$(date +%s); export VCO_MODEL_JOBS=1; \
+	@start=$$(date +%s); \
 	run() { signoff run -j $$2 signoff/$$1.toml > $(LOGS)/$$1.log 2>&1; code=$$?; \
 	        echo "$$1 ended with exit code $$code after $$(( $$(date +%s) - start )) s: $$(tail -n 1 $(LOGS)/$$1.log)"; \
 	        return $$code; }; \

@@ -367,8 +367,6 @@ The bias, drive and buffer blocks are not drawn.
 The items below are open. Each stands in signoff/pending with its reason,
 and the design notes hold the attempts.
 
-- Band search at ss_cold: no band holds 2.69 GHz with VTUNE inside 0.5 to
-  1.3 V, so one target of 41 is missed (design notes, section 10.2).
 - Tuning slope at 1.62 V and -40 C: the curve is flat, then falls slightly,
   above about 1.1 V, because no level can exceed vdd (design notes, section
   7.9).

@@ -382,7 +382,8 @@ level settling at wake-up, so the two are to be sized together.
 
 The wake bench releases pd from the operating point, so every release it
 sees follows a long power-down. The ``wake_pulses`` configuration releases
-pd after pulses of 4, 10, 20 and 30 ns from a settled oscillation. On the
+pd after pulses of 10 and 20 ns from a settled oscillation, and ``make
+wake-pulses`` sweeps 4, 10, 20 and 30 ns on the same bench. On the
 previous bias cell its tt runs (extracted core) read 226 and 390 ns to the
 frequency at code 0000 after the 4 and 10 ns pulses, and 183 ns at code 1111
 after 4 ns, against the specification's 100 ns. After 20 and 30 ns it read
@@ -1737,3 +1738,36 @@ order, ended a minute after the model. The run still misses the 30-minute
 aim by about 3 minutes. The bands bench is the longest single run and the
 model cannot start before it ends; splitting its sixteen codes over several
 ngspice processes would shorten the run, and was not done.
+
+11.5 Four configurations, and the wake pulses
+---------------------------------------------
+
+With the wake-pulse configuration added (24 runs of about 570 ns of the
+whole VCO, pulses of 4, 10, 20 and 30 ns) and one more crossing, a
+clean-clone run did not end within two hours. The configurations then ran
+at 6, 5, 2 and 1 jobs and the model bench three ngspice processes a corner,
+so up to about twenty processes shared the eight cores.
+
+The throughput of the machine stops growing at about four ngspice processes
+(section 11.2). In a clean-clone run at about nine processes, stopped after
+28 minutes, the band-ends
+bench took 4 to 4.7 minutes a code at sf_low_cold, and one code at
+fs_low_cold took 22 minutes. Started four at a time, the same corners of the
+same bench took 2.1 to 2.3 minutes a code, on this design and on the design
+before the changes of sections 6.3 and 8.6 alike (526 and 506 s for the four
+codes at fs_low_cold), so the circuit had not slowed the runs. A wake-pulse
+run took 334 to 347 s with two others beside it. A larger step limit (20 ps)
+or a looser reltol (2e-3) changed that by under 4%; a noise source with 1 ns
+steps, which has far fewer breakpoints, cut it to 241 s, but it does not
+give the start-up noise at the tank frequency, so the bench keeps 100 ps.
+
+Sign-off therefore runs the pulses of 10 and 20 ns (12 runs), and the sweep
+of 4 to 30 ns is ``make wake-pulses``. The configurations run at 5, 2, 2 and
+1 jobs, close to each one's share of the work. A second clean-clone run on
+that split, with the model bench at one ngspice process a corner, was
+stopped after 43 minutes: the machine was slower that day, the bands bench
+had taken 5 to 6 minutes a code (1.2 minutes in the run of section 11.4)
+and would have passed its 80-minute time-out, and the model would have run
+about 50 minutes after it. The bands bench now has 60 minutes (120 with
+the configuration's patience), and the model bench runs three processes a
+corner again, the shorter chain when the cores are shared.

@@ -370,9 +370,10 @@ listed in the table below, with what was done about each.
        mid-rail (57.5 to 62.6 MHz/V) is 0.34 to 0.37 V against 0.31 V; at
        ss_cold no band holds 2.69 GHz inside 0.5 to 1.3 V
      - serious
-     - not fixed; a faster-code preference in the last comparison was tried
-       and moved the miss to ss_cold (design notes, section 10.2)
-     - row band_search, open
+     - the search rule of N1, and the band plan of section 9, after which
+       the model bench reads 0 misses at tt, ss_cold and ff_hot (design
+       notes, section 10.2)
+     - row band_search
    * - M2
      - the varactor tables are never compared with transistors away from
        mid-rail; at ff_hot, code 0011, 0.99 to 1.3 V the model rises 19.42

@@ -89,17 +89,10 @@ SCALARS = ("inductance_h", "resistance_ohm", "c_fixed_f", "c_step0_f", "c_step1_
            "c_step3_f", "current_running_a", "current_powerdown_a", "wake_delay_s")
 TABLES  = ("varactor_a", "varactor_b", "varactor_c")
 
-# At most JOBS ngspice processes at once, whatever the number of threads:
-# three by default, or VCO_MODEL_JOBS, which the Makefile's sign-off target
-# sets to one so that the four configurations together keep to the cores.
-def _jobs():
-    text = os.environ.get("VCO_MODEL_JOBS", "3")
-    if not text.isdigit() or int(text) < 1:
-        raise SystemExit(f"VCO_MODEL_JOBS must be a positive whole number, not {text!r}")
-    return int(text)
-
-
-JOBS          = _jobs()
+# At most JOBS ngspice processes at once, whatever the number of threads.
+# Sign-off starts the model bench late, after the bands, midstep, wake and
+# function benches, when most cores are free again.
+JOBS          = 3
 NGSPICE_SLOTS = threading.BoundedSemaphore(JOBS)
 
 

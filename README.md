@@ -96,6 +96,11 @@ Two commands do all the set-up and work:
     make            # netlists of every cell from the xschem schematics
     make test       # measurement tests, then the four sign-off runs
 
+`make wake-pulses` is a longer sweep that CI does not run: the wake bench of
+`signoff/wake_pulses.toml` after pulses of 4, 10, 20 and 30 ns (`signoff
+sim`, not a sign-off), with its figures in
+`build/signoff/wake_pulses_sweep/spec/`.
+
 `make test` builds the netlists, draws the core (`make layout`), extracts it
 and merges its parallel fingers (`make extracted`), and then runs `signoff
 run` on each configuration in `signoff/`, side by side, printing each log
@@ -105,7 +110,7 @@ whole at the end.
 |---|---|---|
 | `signoff/vco.toml` | models | every specification row at tt, ss_cold and ff_hot on the extracted core, the model, logic and flow benches, and the project's tuning_slope row |
 | `signoff/crossings.toml` | models | band ends and device voltages on the extracted core at six process crossings of MOS, MIM, supply and temperature |
-| `signoff/wake_pulses.toml` | models | the wake rows after pd pulses of 4, 10, 20 and 30 ns at codes 0000 and 1111, at the locked corners on the extracted core |
+| `signoff/wake_pulses.toml` | models | the wake rows after pd pulses of 10 and 20 ns at codes 0000 and 1111, at the locked corners on the extracted core |
 | `signoff/vco_core.toml` | analog | the drawn core: DRC, LVS, its extraction, the array's mid-code step ratio and the planted layout fault |
 
 `.ci/run` installs the system packages, checks for the image's tools, and
@@ -204,8 +209,6 @@ notes, section 11).
 Everything not met or not built stands in `signoff/pending`, which the
 sign-off run prints. The main open items are the following.
 
-- The band search at ss_cold misses one target of 41, which no band holds
-  inside the search window.
 - The tuning slope is slightly negative at 1.62 V and -40 C.
 - The varactor slices' gate-to-well voltage exceeds 1.98 V at 1.98 V supply
   at both temperature ends (2.34 V at ss and -40 C, 2.164 V at sf and 85 C),

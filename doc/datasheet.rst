@@ -117,7 +117,7 @@ clk load               transistor-level TSPC divide-by-2
 The table below gives every row of the specification, and the project's
 tuning_slope row, with its worst figure at each locked corner. Every figure
 comes from the sign-off run ``signoff run signoff/vco.toml`` of ``.ci/run`` on
-a clean clone (commit 7ca6ef7), with the core's merged extraction (Magic, C only)
+a clean clone (commit 306f8c1), with the core's merged extraction (Magic, C only)
 and the bias, drive and buffer as schematics. The mid-code overlap is the
 worst of ten fixed-seed mismatch samples. model_agreement and band_search
 come from the model bench, which characterises the macro and runs the model
@@ -128,29 +128,29 @@ specification does not state the row.
 .. csv-table:: Rows of the specification, extracted core
    :header: "Row", "Limit", "Unit", "tt", "ss_cold", "ff_hot"
 
-   "coverage_low", "at most 2.3", "GHz", "2.202", "2.165", "2.233"
-   "coverage_high", "at least 2.7", "GHz", "2.822", "2.855", "2.784"
-   "band_overlap", "at least 15", "MHz", "25.33", "17.89", "25.88"
-   "midstep_overlap", "at least 15", "MHz", "32.16", "28.86", "30.23"
-   "kv", "at most 120", "MHz/V", "81.16", "109", "65.52"
-   "amplitude", "at least 0.6", "V", "0.9974", "1.186", "0.7954"
-   "wake_amplitude", "at most 100", "ns", "11.19", "16.47", "10.79"
-   "wake_frequency", "at most 100", "ns", "48.95", "52.84", "41.78"
-   "active_current", "at most 9.5", "mA", "4.991", "", ""
-   "powerdown_current", "at most 2", "uA", "", "", "0.5006"
+   "coverage_low", "at most 2.3", "GHz", "2.176", "2.137", "2.207"
+   "coverage_high", "at least 2.7", "GHz", "2.815", "2.847", "2.777"
+   "band_overlap", "at least 15", "MHz", "23.8", "16.1", "24.53"
+   "midstep_overlap", "at least 15", "MHz", "31.06", "28.01", "28.45"
+   "kv", "at most 120", "MHz/V", "82.28", "110", "66.22"
+   "amplitude", "at least 0.6", "V", "0.9829", "1.171", "0.7813"
+   "wake_amplitude", "at most 100", "ns", "10.42", "14.24", "9.917"
+   "wake_frequency", "at most 100", "ns", "50.61", "56.38", "44.23"
+   "active_current", "at most 9.5", "mA", "4.987", "", ""
+   "powerdown_current", "at most 2", "uA", "", "", "0.5439"
    "function_typical", "at least 16", "", "16", "", ""
    "powerdown_typical", "at least 1", "", "1", "", ""
    "function_corners", "at least 16", "", "16", "16", "16"
-   "startup", "at least 2", "", "3.255", "4.012", "2.549"
-   "model_agreement", "at most 1", "%", "0.1576", "0.0972", "0.1833"
-   "band_search", "at most 0", "", "0", "1", "0"
+   "startup", "at least 2", "", "3.202", "3.945", "2.51"
+   "model_agreement", "at most 1", "%", "0.1801", "0.0971", "0.2076"
+   "band_search", "at most 0", "", "0", "0", "0"
    "logic_bench", "at most 0", "", "0", "", ""
    "logic_reset", "at most 0", "", "0", "", ""
    "flow_setup", "at least 0", "ns", "0.81", "", ""
    "flow_hold", "at least 0", "ns", "0.12", "", ""
    "flow_routing", "at most 0", "", "0", "", ""
-   "phase_noise", "at most -110", "dBc/Hz", "-121.6", "-124.3", "-118.9"
-   "tuning_slope", "at least 0", "MHz/V", "18.05", "-6.665", "30.86"
+   "phase_noise", "at most -110", "dBc/Hz", "-121.7", "-124.4", "-119"
+   "tuning_slope", "at least 0", "MHz/V", "17.68", "-6.794", "29.96"
 
 The model's error against the transistors and the search's worst VTUNE
 excursion from mid-rail over the 41 targets, from the same run, are given in
@@ -159,13 +159,13 @@ the table below.
 =======  ========  ========  ========  ========  =========
 Corner   0000      0101      1010      1111      Excursion
 =======  ========  ========  ========  ========  =========
-tt       +0.022%   -0.049%   +0.013%   +0.158%   0.255 V
-ss_cold  +0.004%   -0.097%   -0.031%   +0.075%   0.81 V
-ff_hot   +0.017%   -0.036%   +0.029%   +0.183%   0.286 V
+tt       +0.019%   -0.045%   +0.021%   +0.180%   0.317 V
+ss_cold  +0.002%   -0.089%   -0.023%   +0.097%   0.427 V
+ff_hot   +0.015%   -0.034%   +0.036%   +0.208%   0.277 V
 =======  ========  ========  ========  ========  =========
 
-The ss_cold excursion is the clamped figure of 2.69 GHz, which no band holds
-inside the search window.
+The search runs on the model. At ss_cold the transistors' bands leave gaps
+inside the search window (section 13).
 
 The phase noise is a Leeson estimate from .noise, the tank loss and a
 transient's amplitude, not a simulation of the oscillator's noise, and is
@@ -175,24 +175,24 @@ marked as an estimate.
 ==========================
 
 The crossings configuration runs the band ends (codes 0000, 0111, 1000 and
-1111) and the device-voltage bench at five corners where MOS, MIM, supply and
+1111) and the device-voltage bench at six corners where MOS, MIM, supply and
 temperature errors add, on the extracted core, in the same CI run. The
 kit's fs library is slow NMOS with fast PMOS and its sf library the reverse.
-The corners are fs_low_cold and sf_low_cold (low MIM and resistors, 1.62 V,
--40 C), sf_high_hot and fs_high_hot (high MIM and resistors, 1.98 V, 85 C)
-and ss_high_cold (1.98 V, -40 C).
+The corners are fs_low_cold, sf_low_cold and ss_low_cold (low MIM and
+resistors, 1.62 V, -40 C), sf_high_hot and fs_high_hot (high MIM and
+resistors, 1.98 V, 85 C) and ss_high_cold (1.98 V, -40 C).
 
 .. csv-table:: Rows of the crossings, extracted core
-   :header: "Row", "Limit", "Unit", "fs_low_cold", "sf_low_cold", "sf_high_hot", "fs_high_hot", "ss_high_cold"
+   :header: "Row", "Limit", "Unit", "fs_low_cold", "sf_low_cold", "ss_low_cold", "sf_high_hot", "fs_high_hot", "ss_high_cold"
 
-   "coverage_low", "at most 2.3", "GHz", "2.255", "2.318", "2.141", "2.075", "2.219"
-   "coverage_high", "at least 2.7", "GHz", "2.781", "2.945", "2.862", "2.707", "2.848"
-   "midstep_overlap", "at least 15", "MHz", "37.27", "35.31", "23.21", "20.75", "30.63"
-   "kv", "at most 120", "MHz/V", "88.2", "114.8", "79.73", "64.56", "86.51"
-   "amplitude", "at least 0.6", "V", "1.142", "1.298", "0.8502", "0.6738", "1.312"
-   "tuning_slope", "at least 0", "MHz/V", "12.36", "-3.813", "22.25", "22.03", "18.85"
-   "device_terminal", "at most 1.98", "V", "1.827", "1.944", "2.164", "1.996", "2.338"
-   "junction_forward", "at most 0.3", "V", "0.1712", "0.1773", "0.1201", "0.1249", "0.157"
+   "coverage_low", "at most 2.3", "GHz", "2.229", "2.29", "2.289", "2.112", "2.048", "2.192"
+   "coverage_high", "at least 2.7", "GHz", "2.772", "2.937", "2.893", "2.856", "2.7004", "2.841"
+   "midstep_overlap", "at least 15", "MHz", "35.86", "33.7", "35.78", "21.38", "19.07", "28.94"
+   "kv", "at most 120", "MHz/V", "87.34", "115.9", "116", "80.36", "65.25", "87.64"
+   "amplitude", "at least 0.6", "V", "1.132", "1.286", "1.258", "0.8325", "0.6571", "1.298"
+   "tuning_slope", "at least 0", "MHz/V", "11.97", "-4.013", "-1.824", "22.04", "21.64", "18.29"
+   "device_terminal", "at most 1.98", "V", "1.825", "1.942", "1.933", "2.163", "1.995", "2.336"
+   "junction_forward", "at most 0.3", "V", "0.1736", "0.1768", "0.1998", "0.1185", "0.1252", "0.1562"
 
 7 Band plan and KV
 ==================
@@ -216,22 +216,22 @@ at each corner, from the bands bench of the same run.
 .. csv-table:: Bands, VTUNE 0.2 to 1.4 V, extracted core
    :header: "Code", "tt (GHz)", "Lowest (GHz)", "Highest (GHz)", "KV tt", "KV ss_cold", "KV ff_hot"
 
-   "0000", "2.744 to 2.822", "2.714", "2.855", "81.2", "108.6", "65.5"
-   "0001", "2.697 to 2.772", "2.674", "2.796", "77.5", "102.0", "63.0"
-   "0010", "2.653 to 2.724", "2.636", "2.740", "73.9", "97.1", "60.4"
-   "0011", "2.610 to 2.678", "2.599", "2.687", "70.8", "92.1", "58.0"
-   "0100", "2.564 to 2.638", "2.558", "2.639", "77.7", "109.0", "63.5"
-   "0101", "2.525 to 2.596", "2.522", "2.596", "74.3", "104.3", "61.0"
-   "0110", "2.488 to 2.556", "2.480", "2.556", "71.0", "99.2", "58.7"
-   "0111", "2.452 to 2.518", "2.439", "2.521", "68.2", "94.6", "56.8"
-   "1000", "2.414 to 2.483", "2.397", "2.490", "72.7", "105.4", "60.7"
-   "1001", "2.381 to 2.448", "2.360", "2.458", "70.2", "101.2", "58.5"
-   "1010", "2.349 to 2.413", "2.325", "2.428", "67.3", "97.0", "56.5"
-   "1011", "2.318 to 2.380", "2.291", "2.398", "65.4", "93.9", "54.6"
-   "1100", "2.285 to 2.351", "2.254", "2.371", "69.9", "104.0", "58.4"
-   "1101", "2.256 to 2.321", "2.223", "2.343", "67.0", "100.4", "56.6"
-   "1110", "2.229 to 2.291", "2.193", "2.316", "64.7", "96.8", "54.9"
-   "1111", "2.202 to 2.262", "2.165", "2.290", "63.0", "93.5", "53.1"
+   "0000", "2.736 to 2.815", "2.706", "2.847", "82.3", "110.0", "66.2"
+   "0001", "2.687 to 2.762", "2.664", "2.786", "77.9", "102.8", "63.6"
+   "0010", "2.641 to 2.712", "2.624", "2.728", "74.3", "97.4", "61.2"
+   "0011", "2.596 to 2.664", "2.585", "2.673", "71.4", "92.0", "58.5"
+   "0100", "2.548 to 2.622", "2.543", "2.623", "77.7", "109.1", "63.6"
+   "0101", "2.508 to 2.579", "2.504", "2.579", "74.2", "103.5", "61.3"
+   "0110", "2.469 to 2.537", "2.460", "2.537", "71.1", "99.0", "58.6"
+   "0111", "2.432 to 2.497", "2.418", "2.502", "67.9", "94.0", "56.4"
+   "1000", "2.393 to 2.462", "2.374", "2.470", "72.5", "104.2", "60.0"
+   "1001", "2.359 to 2.425", "2.336", "2.437", "69.4", "100.0", "57.9"
+   "1010", "2.326 to 2.390", "2.300", "2.405", "67.0", "95.8", "55.8"
+   "1011", "2.294 to 2.356", "2.266", "2.374", "64.1", "92.2", "53.9"
+   "1100", "2.260 to 2.326", "2.229", "2.347", "68.7", "101.8", "57.8"
+   "1101", "2.231 to 2.294", "2.197", "2.318", "66.1", "98.1", "55.5"
+   "1110", "2.203 to 2.264", "2.166", "2.290", "63.6", "94.5", "53.9"
+   "1111", "2.176 to 2.235", "2.137", "2.263", "61.4", "91.2", "52.0"
 
 8 Wake-up, current and noise
 ============================
@@ -256,6 +256,24 @@ keeps the level sources running through the precharge diode. The supply
 current therefore reaches its power-down value only after the deep delay and
 the levels' discharge. pd must be held high while the supply ramps up, so
 that the first release precharges the levels.
+
+The table below gives the wake rows after a pd pulse of 10 or 20 ns from a
+settled oscillation, code held and VTUNE at vdd/2, from the wake_pulses
+configuration of the same CI run (extracted core, bias, drive and buffer as
+schematics). Against the limit of 100 ns, the slowest is 46.7 ns to the
+frequency at tt, code 0000, after 20 ns. The longer sweep of ``make
+wake-pulses`` (4, 10, 20 and 30 ns) was not run on this design.
+
+=======  =====  ==============  ==============  ==============  ==============
+Corner   Pulse  Amplitude 0000  Amplitude 1111  Frequency 0000  Frequency 1111
+=======  =====  ==============  ==============  ==============  ==============
+tt       10 ns  9.0 ns          9.5 ns          30.9 ns         23.5 ns
+tt       20 ns  9.4 ns          10.1 ns         46.7 ns         34.2 ns
+ss_cold  10 ns  13.1 ns         13.5 ns         29.4 ns         23.1 ns
+ss_cold  20 ns  13.6 ns         13.8 ns         38.8 ns         27.4 ns
+ff_hot   10 ns  7.9 ns          9.5 ns          36.9 ns         27.9 ns
+ff_hot   20 ns  8.2 ns          9.6 ns          44.3 ns         31.0 ns
+=======  =====  ==============  ==============  ==============  ==============
 
 9 Band search
 =============
@@ -336,12 +354,13 @@ clean-clone run of section 5 (extracted core).
 =======  =================  =======================  ============  ==========
 Corner   Tail and start-up  Capacitance, 0000/1111   wake_delay_s  Wake bench
 =======  =================  =======================  ============  ==========
-tt       17.7 ns            50.0 ns, 29.8 ns         50.0 ns       49.0 ns
-ss_cold  19.3 ns            54.6 ns, 28.2 ns         54.6 ns       52.8 ns
-ff_hot   12.8 ns            44.6 ns, 28.5 ns         44.6 ns       41.8 ns
+tt       21.2 ns            51.2 ns, 30.5 ns         51.2 ns       50.6 ns
+ss_cold  19.6 ns            55.5 ns, 28.7 ns         55.5 ns       56.4 ns
+ff_hot   17.5 ns            45.7 ns, 29.3 ns         45.7 ns       44.2 ns
 =======  =================  =======================  ============  ==========
 
-The model wakes 1.0 to 2.8 ns later than the transistors. Its drive holds
+The model wakes 0.6 and 1.4 ns later than the transistors at tt and ff_hot,
+and 0.9 ns earlier at ss_cold. Its drive holds
 the full swing from the release, and its final value is taken at 300 ns
 instead of 500 ns. No row compares the two.
 
@@ -367,12 +386,16 @@ The bias, drive and buffer blocks are not drawn.
 The items below are open. Each stands in signoff/pending with its reason,
 and the design notes hold the attempts.
 
+- Band search at ss_cold: the search on the model meets all 41 targets, but
+  on the transistors' bands bench eleven pairs of adjacent bands do not
+  overlap inside 0.5 to 1.3 V (gaps of 1.6 to 14.5 MHz), and 2.53, 2.63 and
+  2.68 GHz lie in gaps (design notes, section 10.2).
 - Tuning slope at 1.62 V and -40 C: the curve is flat, then falls slightly,
   above about 1.1 V, because no level can exceed vdd (design notes, section
   7.9).
 - Gate oxide of the varactor slices: their gate-to-well voltage exceeds 1.98 V
-  at 1.98 V supply at both ends of the temperature range (2.34 V at ss and
-  -40 C, 2.164 V at sf and 85 C), and it also exceeds 1.98 V at typical
+  at 1.98 V supply at both ends of the temperature range (2.336 V at ss and
+  -40 C, 2.163 V at sf and 85 C), and it also exceeds 1.98 V at typical
   (about 2.0 V at tt, 1.8 V and 27 C, design notes, section 7.5).
 - The model's varactor tables are not compared with transistors away from
   mid-rail (design review, M2).

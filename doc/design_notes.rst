@@ -452,6 +452,11 @@ The long-power-down wake bench on the whole VCO read 14.0 and 55.8 ns at
 ss_cold with the new cell (``signoff sim``, extracted core), against 16.5 and
 52.8 ns in the last clean-clone run.
 
+In the clean-clone run of section 11.5 the wake_pulses configuration read,
+over codes 0000 and 1111 and pulses of 10 and 20 ns, at most 10.1, 13.8 and
+9.6 ns to the amplitude and 46.7, 38.8 and 44.3 ns to the frequency at tt,
+ss_cold and ff_hot.
+
 The pulse bench runs at a 14 ps step. Against 7 ps, two of the runs above read
 46.5 and 44.6 ns (tt, code 0000, 20 ns) and 22.3 and 22.5 ns (ss_cold, code
 1111, 10 ns), because the frequency is compared with its own value 500 ns
@@ -1642,8 +1647,24 @@ adjacent bands do not overlap at ss_cold (gaps of 0.18 to 6.7 MHz), and two
 of the gaps lie inside 2.30 to 2.70 GHz. The second, 2.6400 to 2.6402 GHz,
 holds no target, but 2.640 GHz is held by band 0100 at 1.2995 V, 0.5 mV
 inside the window. In this analysis
-band_search at ss_cold is out of reach with the present varactor bias, and
-it stays open.
+band_search at ss_cold was out of reach with that varactor bias and band
+plan.
+
+The band plan of section 8.6 (array unit 2.8% and bank A 2% wider, for band
+1111 at the low-MIM crossing) also closes this gap. The model bench (``signoff
+sim`` at tt, ss_cold and ff_hot, extracted core, on the netlists of that band
+plan) read 0 misses at each corner, with the worst VTUNE excursion from
+mid-rail 0.317, 0.427 and 0.277 V, so the band_search row is met.
+The transistors do not show the same overlap. On the bands bench of the
+clean-clone run of section 11.5 (extracted core, VTUNE in 0.1 V steps), eleven
+of the fifteen pairs of adjacent bands at ss_cold do not overlap inside 0.5
+to 1.3 V, with gaps of 1.6 to 14.5 MHz, and the targets 2.53, 2.63 and 2.68
+GHz lie in gaps (2.5263 to 2.5309, 2.6226 to 2.6311 and 2.6726 to 2.6844
+GHz). At tt and ff_hot every pair overlaps inside the window, by at least
+2.7 and 5.5 MHz. So the model's 0 misses at ss_cold rest on its varactor
+tables away from mid-rail, which no run compares with the transistors
+(design review, M2), and the search on the circuit at ss_cold is not shown
+to meet every target.
 
 
 10.3 Wake delay of the model
@@ -1656,9 +1677,11 @@ drain bias. It now also takes the settling of the tank capacitance within 1%
 in a run of the macro under each code's balanced drive, at codes 0000 and
 1111. Runs of 150 ns cut off a slow tail and read 47.7, 49.6 and 43.0 ns;
 scratch runs of 500 ns at tt and ss_cold showed it, and the runs are now 300
-ns. In the clean-clone run the model bench gives 49.95, 54.58 and 44.58 ns
-at tt, ss_cold and ff_hot (extracted core), and the wake bench on the whole
-VCO 48.95, 52.84 and 41.78 ns, so the model is 1.0 to 2.8 ns late. Earlier
+ns. In the clean-clone run of section 11.5 (bias cell of section 6.3) the
+model bench gives 51.17, 55.48 and 45.66 ns at tt, ss_cold and ff_hot
+(extracted core), and the wake bench on the whole VCO 50.61, 56.38 and
+44.23 ns, so the model is 0.6 and 1.4 ns late at tt and ff_hot and 0.9 ns
+early at ss_cold. Before that cell the model was 1.0 to 2.8 ns late. Earlier
 development runs of the wake bench had read 53.4, 58.9 and 45.2 ns. The
 difference was not traced; the drive holds the full swing from the release,
 which the oscillator does not.
@@ -1771,3 +1794,11 @@ and would have passed its 80-minute time-out, and the model would have run
 about 50 minutes after it. The bands bench now has 60 minutes (120 with
 the configuration's patience), and the model bench runs three processes a
 corner again, the shorter chain when the cores are shared.
+
+The clean-clone run on that commit (306f8c1, empty HOME) passed in 6266 s on
+the same slow day: the core ended after 149 s, the wake pulses after 3590 s
+and the crossings after 3928 s, while the bands bench took about 70 minutes
+(5 to 6 minutes a code) and the model bench 1232 to 1279 s after the wake
+and function benches. The bands bench, one ngspice process a corner for
+sixteen codes, is the chain that sets the run; splitting it over several
+processes was not done.

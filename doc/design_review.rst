@@ -464,17 +464,20 @@ below, with what was done about each.
        1.3 V; besides the 2.69 GHz miss, 2.640 GHz is held by band 0100 at
        1.2995 V, 0.5 mV inside the window, on a flat part of the curve
      - medium
-     - not fixed; stated in the design notes (section 10.2) and in the
-       pending entry of band_search
-     - row band_search at ss_cold (open)
+     - not fixed; the band plan of section 9 leaves, on the transistors'
+       bands bench, gaps of 1.6 to 14.5 MHz between eleven pairs inside the
+       window at ss_cold, with 2.53, 2.63 and 2.68 GHz in gaps, while the
+       model reads 0 misses (design notes, section 10.2)
+     - row band_search on the model only; pending entry
+       review_band_gaps_ss_cold
    * - N3
      - the model's wake delay is taken over a 300 ns run, and at ss_cold a
        500 ns run reads 56.25 ns against 54.58 ns; the drive holds the full
        swing from the release, which the oscillator does not
      - medium
-     - not fixed; in the clean-clone run the model reads 49.95, 54.58 and
-       44.58 ns against the wake bench's 48.95, 52.84 and 41.78 ns, 1.0 to
-       2.8 ns late rather than early
+     - not fixed; in the clean-clone run of the present bias cell the model
+       reads 51.17, 55.48 and 45.66 ns against the wake bench's 50.61,
+       56.38 and 44.23 ns, 0.9 ns early at ss_cold and up to 1.4 ns late
      - tests/test_model.py; no row compares the two
    * - N4
      - the bit-3 fault runs only in the core configuration and never

@@ -125,7 +125,7 @@ folders (it needs matplotlib, which CI does not use).
 The table below gives each row of the specification, and the project's
 tuning_slope row, with its worst figure at each locked corner, from the
 sign-off run `signoff run signoff/vco.toml` of `.ci/run` on a clean clone
-with an empty HOME (commit 7ca6ef7). Every VCO row runs on the drawn core's
+with an empty HOME (commit 306f8c1). Every VCO row runs on the drawn core's
 merged extraction (Magic, C only), with the bias, drive and buffer as
 schematics; model_agreement and band_search come from the model bench on the
 same netlists, and the logic and flow rows from Icarus and the OpenROAD flow.
@@ -136,53 +136,62 @@ a transient's amplitude.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| coverage_low | at most 2.3 | GHz | 2.202 | 2.165 | 2.233 |
-| coverage_high | at least 2.7 | GHz | 2.822 | 2.855 | 2.784 |
-| band_overlap | at least 15 | MHz | 25.33 | 17.89 | 25.88 |
-| midstep_overlap | at least 15 | MHz | 32.16 | 28.86 | 30.23 |
-| kv | at most 120 | MHz/V | 81.16 | 109 | 65.52 |
-| amplitude | at least 0.6 | V | 0.9974 | 1.186 | 0.7954 |
-| wake_amplitude | at most 100 | ns | 11.19 | 16.47 | 10.79 |
-| wake_frequency | at most 100 | ns | 48.95 | 52.84 | 41.78 |
-| active_current | at most 9.5 | mA | 4.991 |  |  |
-| powerdown_current | at most 2 | uA |  |  | 0.5006 |
+| coverage_low | at most 2.3 | GHz | 2.176 | 2.137 | 2.207 |
+| coverage_high | at least 2.7 | GHz | 2.815 | 2.847 | 2.777 |
+| band_overlap | at least 15 | MHz | 23.8 | 16.1 | 24.53 |
+| midstep_overlap | at least 15 | MHz | 31.06 | 28.01 | 28.45 |
+| kv | at most 120 | MHz/V | 82.28 | 110 | 66.22 |
+| amplitude | at least 0.6 | V | 0.9829 | 1.171 | 0.7813 |
+| wake_amplitude | at most 100 | ns | 10.42 | 14.24 | 9.917 |
+| wake_frequency | at most 100 | ns | 50.61 | 56.38 | 44.23 |
+| active_current | at most 9.5 | mA | 4.987 |  |  |
+| powerdown_current | at most 2 | uA |  |  | 0.5439 |
 | function_typical | at least 16 |  | 16 |  |  |
 | powerdown_typical | at least 1 |  | 1 |  |  |
 | function_corners | at least 16 |  | 16 | 16 | 16 |
-| startup | at least 2 |  | 3.255 | 4.012 | 2.549 |
-| model_agreement | at most 1 | % | 0.1576 | 0.0972 | 0.1833 |
-| band_search | at most 0 |  | 0 | 1 | 0 |
+| startup | at least 2 |  | 3.202 | 3.945 | 2.51 |
+| model_agreement | at most 1 | % | 0.1801 | 0.0971 | 0.2076 |
+| band_search | at most 0 |  | 0 | 0 | 0 |
 | logic_bench | at most 0 |  | 0 |  |  |
 | logic_reset | at most 0 |  | 0 |  |  |
 | flow_setup | at least 0 | ns | 0.81 |  |  |
 | flow_hold | at least 0 | ns | 0.12 |  |  |
 | flow_routing | at most 0 |  | 0 |  |  |
-| phase_noise | at most -110 | dBc/Hz | -121.6 | -124.3 | -118.9 |
-| tuning_slope (project row) | at least 0 | MHz/V | 18.05 | -6.665 | 30.86 |
+| phase_noise | at most -110 | dBc/Hz | -121.7 | -124.4 | -119 |
+| tuning_slope (project row) | at least 0 | MHz/V | 17.68 | -6.794 | 29.96 |
 
 In the same run the model's error against the transistors at VTUNE vdd/2 was
-+0.022, -0.049, +0.013 and +0.158% at codes 0000, 0101, 1010 and 1111 at tt,
-+0.004, -0.097, -0.031 and +0.075% at ss_cold, and +0.017, -0.036, +0.029
-and +0.183% at ff_hot. The search's worst VTUNE excursion from mid-rail over
-the 41 targets was 0.255 V at tt and 0.286 V at ff_hot; at ss_cold it is
-0.81 V, the clamped figure of the one target that no band holds.
++0.019, -0.045, +0.021 and +0.180% at codes 0000, 0101, 1010 and 1111 at tt,
++0.002, -0.089, -0.023 and +0.097% at ss_cold, and +0.015, -0.034, +0.036
+and +0.208% at ff_hot. The search's worst VTUNE excursion from mid-rail over
+the 41 targets was 0.317, 0.427 and 0.277 V at tt, ss_cold and ff_hot.
 
 The crossings configuration runs the band ends (codes 0000, 0111, 1000 and
-1111) and the device-voltage bench at five corners where MOS, MIM, supply and
-temperature errors add, also on the extracted core. The kit's fs library is
+1111) and the device-voltage bench at six corners where MOS, MIM, supply and
+temperature errors add, also on the extracted core (ss_low_cold is slow MOS
+with low MIM and resistors at 1.62 V and -40 C). The kit's fs library is
 slow NMOS with fast PMOS and its sf library the reverse. The table below
 gives its rows from the same CI run.
 
-| Row | Limit | Unit | fs_low_cold | sf_low_cold | sf_high_hot | fs_high_hot | ss_high_cold |
-|---|---|---|---|---|---|---|---|
-| coverage_low | at most 2.3 | GHz | 2.255 | 2.318 | 2.141 | 2.075 | 2.219 |
-| coverage_high | at least 2.7 | GHz | 2.781 | 2.945 | 2.862 | 2.707 | 2.848 |
-| midstep_overlap | at least 15 | MHz | 37.27 | 35.31 | 23.21 | 20.75 | 30.63 |
-| kv | at most 120 | MHz/V | 88.2 | 114.8 | 79.73 | 64.56 | 86.51 |
-| amplitude | at least 0.6 | V | 1.142 | 1.298 | 0.8502 | 0.6738 | 1.312 |
-| tuning_slope | at least 0 | MHz/V | 12.36 | -3.813 | 22.25 | 22.03 | 18.85 |
-| device_terminal | at most 1.98 | V | 1.827 | 1.944 | 2.164 | 1.996 | 2.338 |
-| junction_forward | at most 0.3 | V | 0.1712 | 0.1773 | 0.1201 | 0.1249 | 0.157 |
+| Row | Limit | Unit | fs_low_cold | sf_low_cold | ss_low_cold | sf_high_hot | fs_high_hot | ss_high_cold |
+|---|---|---|---|---|---|---|---|---|
+| coverage_low | at most 2.3 | GHz | 2.229 | 2.29 | 2.289 | 2.112 | 2.048 | 2.192 |
+| coverage_high | at least 2.7 | GHz | 2.772 | 2.937 | 2.893 | 2.856 | 2.7004 | 2.841 |
+| midstep_overlap | at least 15 | MHz | 35.86 | 33.7 | 35.78 | 21.38 | 19.07 | 28.94 |
+| kv | at most 120 | MHz/V | 87.34 | 115.9 | 116 | 80.36 | 65.25 | 87.64 |
+| amplitude | at least 0.6 | V | 1.132 | 1.286 | 1.258 | 0.8325 | 0.6571 | 1.298 |
+| tuning_slope | at least 0 | MHz/V | 11.97 | -4.013 | -1.824 | 22.04 | 21.64 | 18.29 |
+| device_terminal | at most 1.98 | V | 1.825 | 1.942 | 1.933 | 2.163 | 1.995 | 2.336 |
+| junction_forward | at most 0.3 | V | 0.1736 | 0.1768 | 0.1998 | 0.1185 | 0.1252 | 0.1562 |
+
+The wake_pulses configuration (SIGNOFF PASS in the same run) releases pd
+after pulses of 10 and 20 ns from a settled oscillation at codes 0000 and
+1111. Its worst figures, over both codes and pulses, are below.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| wake_amplitude | at most 100 | ns | 10.06 | 13.81 | 9.607 |
+| wake_frequency | at most 100 | ns | 46.7 | 38.79 | 44.27 |
 
 The drawn core (`signoff/vco_core.toml`, SIGNOFF PASS in the same run) is about
 218 by 344 um, with the pair and tail at the coil terminals, the varactor
@@ -199,19 +208,25 @@ moves the bit-3 step that the model reads) against the core's mid-code step
 ratio, and `tests/faults/logic_window.patch` (a count window one cycle
 long) against the logic bench. All four were caught in that run.
 
-The whole of `.ci/run` took 1962 s (32.7 minutes) on 8 cores in that run,
-against the aim of 30 minutes. The bands bench (20 minutes a corner) and the
-model bench, which sign-off starts only after it, set the length (design
-notes, section 11).
+The whole of `.ci/run` took 6266 s (104 minutes) on 8 cores in that run,
+against the aim of 30 minutes, on a day when the machine ran ngspice about
+four times slower than in the earlier 1962 s run: the bands bench took 70
+minutes (5 to 6 minutes a code, one ngspice process a corner) and the model
+bench, which sign-off starts only after it, 21 minutes more. The crossings
+took 3928 s, the wake pulses 3590 s and the core 149 s (design notes,
+section 11).
 
 ## 5 Open items
 
 Everything not met or not built stands in `signoff/pending`, which the
 sign-off run prints. The main open items are the following.
 
+- The band search meets all 41 targets on the model at every locked corner,
+  but at ss_cold the transistors' bands leave gaps inside the search window
+  (1.6 to 14.5 MHz between eleven pairs), three of which hold a target.
 - The tuning slope is slightly negative at 1.62 V and -40 C.
 - The varactor slices' gate-to-well voltage exceeds 1.98 V at 1.98 V supply
-  at both temperature ends (2.34 V at ss and -40 C, 2.164 V at sf and 85 C),
+  at both temperature ends (2.336 V at ss and -40 C, 2.163 V at sf and 85 C),
   and also exceeds it at typical (about 2.0 V, design notes, section 7.5).
 - Three faults of the design review are open (M2, the temperature part of
   M3, and M5).

@@ -1651,10 +1651,11 @@ band_search at ss_cold was out of reach with that varactor bias and band
 plan.
 
 The band plan of section 8.6 (array unit 2.8% and bank A 2% wider, for band
-1111 at the low-MIM crossing) also closes this gap. The model bench (``signoff
+1111 at the low-MIM crossing) also closes this gap on the model. The model bench (``signoff
 sim`` at tt, ss_cold and ff_hot, extracted core, on the netlists of that band
 plan) read 0 misses at each corner, with the worst VTUNE excursion from
 mid-rail 0.317, 0.427 and 0.277 V, so the band_search row is met.
+
 The transistors do not show the same overlap. On the bands bench of the
 clean-clone run of section 11.5 (extracted core, VTUNE in 0.1 V steps), eleven
 of the fifteen pairs of adjacent bands at ss_cold do not overlap inside 0.5
